@@ -1,0 +1,49 @@
+* ringstore testbench fixture
+* supplies; the input drivers have their own so that power counts the IP alone
+vvdd VDD 0 {vdd}
+vvddr VDDR 0 {vddr}
+vdrv vdrv 0 {vdd}
+
+* reference current with a finite source impedance
+iref VDD IREF 10u
+rref VDD IREF 10Meg
+
+* digital inputs through kit buffers
+xb_range RANGE s_range vdrv 0 sg13g2_buf_1
+xb_start START s_start vdrv 0 sg13g2_buf_1
+xb_stop STOP s_stop vdrv 0 sg13g2_buf_1
+xb_clr CLR s_clr vdrv 0 sg13g2_buf_1
+xb_rrst RRST s_rrst vdrv 0 sg13g2_buf_1
+xb_ren REN s_ren vdrv 0 sg13g2_buf_1
+xb_pre0 PRE0 s_pre0 vdrv 0 sg13g2_buf_1
+xb_pre1 PRE1 s_pre1 vdrv 0 sg13g2_buf_1
+xb_pre2 PRE2 s_pre2 vdrv 0 sg13g2_buf_1
+xb_pre3 PRE3 s_pre3 vdrv 0 sg13g2_buf_1
+xb_pre4 PRE4 s_pre4 vdrv 0 sg13g2_buf_1
+xb_pre5 PRE5 s_pre5 vdrv 0 sg13g2_buf_1
+xb_pre6 PRE6 s_pre6 vdrv 0 sg13g2_buf_1
+xb_pre7 PRE7 s_pre7 vdrv 0 sg13g2_buf_1
+xb_wsel0 WSEL0 s_wsel0 vdrv 0 sg13g2_buf_1
+xb_wsel1 WSEL1 s_wsel1 vdrv 0 sg13g2_buf_1
+xb_wsel2 WSEL2 s_wsel2 vdrv 0 sg13g2_buf_1
+xb_wsel3 WSEL3 s_wsel3 vdrv 0 sg13g2_buf_1
+xb_wsel4 WSEL4 s_wsel4 vdrv 0 sg13g2_buf_1
+xb_wsel5 WSEL5 s_wsel5 vdrv 0 sg13g2_buf_1
+xb_wsel6 WSEL6 s_wsel6 vdrv 0 sg13g2_buf_1
+xb_wsel7 WSEL7 s_wsel7 vdrv 0 sg13g2_buf_1
+xb_rsel0 RSEL0 s_rsel0 vdrv 0 sg13g2_buf_1
+xb_rsel1 RSEL1 s_rsel1 vdrv 0 sg13g2_buf_1
+xb_rsel2 RSEL2 s_rsel2 vdrv 0 sg13g2_buf_1
+xb_rsel3 RSEL3 s_rsel3 vdrv 0 sg13g2_buf_1
+xb_rsel4 RSEL4 s_rsel4 vdrv 0 sg13g2_buf_1
+xb_rsel5 RSEL5 s_rsel5 vdrv 0 sg13g2_buf_1
+xb_rsel6 RSEL6 s_rsel6 vdrv 0 sg13g2_buf_1
+xb_rsel7 RSEL7 s_rsel7 vdrv 0 sg13g2_buf_1
+
+* the IP and its pad load
+xdut VDD 0 VDDR IREF RANGE START STOP CLR
++ PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PRE6 PRE7
++ WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7
++ RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7
++ RRST REN OUT ringstore
+cpad OUT 0 2p

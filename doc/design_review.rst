@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the
+plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst
+corner, the control sequences, the CPU time of the longest run) and reported faults they could
+show. A second reading of the plan added cases C1 and C2. The table keeps each finding, the fix that
+went into the plan or the design, and the bench or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and status
+   * - R1
+     - Three lv PMOS switches at V_GS = 0 on every hold node, one of them a wide series write
+       switch, leak 1.5 nA/um typical and 5 to 20 nA/um on fast PMOS at 125 C. Droop at ff_hot came
+       to 26 to 140 mV in 5 us and leakage over seven writes to 2 to 10 mV.
+     - serious
+     - Per-channel saturated measure switches on node A (Stevens, section 3.1) with no series write
+       switch. An idle measure switch is held off at about -0.4 V of V_GS. PRE and RSEL are stacked
+       pairs at the smallest widths their jobs allow.
+     - ``droop`` (125 C, every corner), ``xtalk`` and the hold-node leakage run in
+       ``doc/leakage.rst``. STATUS_R1
+   * - R2
+     - A shared integration bus kept the previous channel's level, so a fresh node dropped about
+       9 mV when joined to it and the reading depended on the previous event by 0.55 ns in range 2.
+     - serious
+     - The bus is gone. Every hold node is the drain of its own measure switch.
+     - ``whole`` (scrambled intervals) and ``linearity``. STATUS_R2
+   * - R3
+     - PRE_k rose one slot before the write, so writing eight channels and then reading erased
+       channel 0 before its read.
+     - serious
+     - A channel is precharged only after it has been read or its result given up. In continuous
+       writing the memory holds the seven latest results and the one in progress.
+     - ``whole`` writes eight channels and then reads eight; ``tests/test_schedule.py`` checks
+       that no PRE rises between a write and its read. The sequencer is not built yet.
+   * - R4
+     - The follower's reference current left an lv block through an lv drain at 2.0 to 3.0 V,
+       above the lv NMOS BVDSS of 2.0 V. The simulator shows no breakdown.
+     - serious
+     - An sg13_hv NMOS cascode inside ``readout`` takes that voltage, and the buffer is turned off
+       on the VDDR side.
+     - The device-voltage run in ``doc/device_voltages.rst``. STATUS_R4
+   * - R5
+     - A 4 ns RRST left OUT 0.09 V low when RSEL closed, which pushed 6 to 11 mV onto the hold node
+       through the follower's gate capacitance. RSEL high while OUT climbed after REN put the node
+       about 0.3 V above VDD.
+     - serious
+     - RRST lasts 20 ns, REN rises at least 100 ns before the first read, RSEL is never high across
+       a REN edge, and the follower's gate capacitance is kept near 30 fF.
+     - ``settle`` (both orders and after an over-range window), ``whole``, and
+       ``tests/test_schedule.py`` for the REN rule. STATUS_R5
+   * - R6
+     - A 1 mS follower driven through 16 to 33 kOhm of RSEL looked inductive and rang into 2 pF
+       with a Q of 1.2 to 1.7.
+     - serious
+     - The follower runs at about 60 uA in strong inversion (gm about 0.4 mS, C_gs about 30 fF),
+       and gm R_RSEL C_gs stays under a quarter of the load for R_RSEL up to 40 kOhm.
+     - ``settle`` at every corner. STATUS_R6
+   * - R7
+     - A range-1 window without STOP ran to a CLR at 45 ns and discharged 0.54 V.
+     - minor
+     - CLR comes at START + 22 ns in range 1 and START + 37 ns in range 2.
+     - ``settle`` reads an over-range channel; ``tests/test_schedule.py`` checks the CLR times.
+   * - R8
+     - 1.2 pF at 14 mV/ns needs 16.8 uA, not 17.5 uA, and the saturation check left out the drop
+       across the write switch.
+     - minor
+     - Nodes total 2.0 pF with 4 uA units, and there is no series switch.
+     - ``linearity`` prints both slopes.
+   * - R9
+     - Each later read of a channel shrinks its stored discharge again, and the follower's overlap
+       capacitance alone used the 3 % read-bus budget.
+     - minor
+     - Reads are destructive and every write is read exactly once. The read-bus budget is 5 %.
+     - ``tests/test_schedule.py``. The sequencer is not built yet.
+   * - C1
+     - The linearity, spread and model rows are specified on extracted layout, but a configuration
+       of kind models judges schematics, so equal estimated wire loads on h0 to h7 can show 0.3 %
+       spread where a drawn array with 25 fF of difference would show more than 1 %.
+     - serious
+     - Once ``isrc``, ``steer`` and ``holdarray`` are drawn, the linearity, spread and model benches
+       simulate the top level with those blocks taken from their extracted netlists.
+     - Still open: the layout is not drawn, so those rows are judged on schematics and the
+       ``layout`` row of ``signoff/pending`` says so.
+   * - C2
+     - The sequencer has no defined clock, so timing could close at a period that cannot place the
+       control edges (with 10 ns, CLR in range 2 lands at START + 32 or + 42 ns).
+     - serious
+     - The sequencer runs on a 5 ns clock locked to START, every control change is given as a clock
+       edge, and the flow is constrained to that period with output delays.
+     - Not built yet. The rule stands in the ``sequencer`` row of ``signoff/pending``.

@@ -1,0 +1,1 @@
+"""ringstore: testbench stimuli, measurements and the behavioural model."""

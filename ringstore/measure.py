@@ -1,0 +1,140 @@
+"""Measurements on ngspice waveforms (wrdata files) for the ringstore testbenches."""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def load_columns(path, scale="time"):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not header or header[0] != scale:
+        raise MeasurementError(f"{path}: no '{scale}' header")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    if np.any(np.diff(data[:, 0]) < 0) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: {scale} not monotonic or values not finite")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def load_numbers(path, count):
+    """Read exactly count numbers from a one-line text file."""
+    try:
+        values = [float(word) for word in open(path).read().split()]
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: expected {count} numbers, found {len(values)}")
+    return values
+
+
+def value_at(t, v, when):
+    """Linear interpolation at the given times; a time outside the record is an error."""
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if np.any(when < t[0]) or np.any(when > t[-1]):
+        raise MeasurementError(f"sample time outside the record ({t[0]:g} to {t[-1]:g} s)")
+    return np.interp(when, t, v)
+
+
+def line_fit(x, y):
+    """Least-squares line: slope and intercept."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.size != y.size or np.ptp(x) == 0:
+        raise MeasurementError("line fit needs two or more distinct points")
+    slope, intercept = np.polyfit(x, y, 1)
+    return slope, intercept
+
+
+def deviation_ns(intervals_ns, readings):
+    """Worst deviation from the best-fit line, expressed as time through the fitted slope."""
+    slope, intercept = line_fit(intervals_ns, readings)
+    residual = np.asarray(readings) - (slope * np.asarray(intervals_ns) + intercept)
+    return float(np.max(np.abs(residual)) / abs(slope))
+
+
+def channels_ok(intervals_ns, readings, design_slope, window_ns=0.5, slope_tolerance=0.15):
+    """Channels whose reading lies within window_ns of the line through all of them, provided the
+    line's slope is within slope_tolerance of design_slope (else none count)."""
+    slope, intercept = line_fit(intervals_ns, readings)
+    if abs(slope / design_slope - 1.0) > slope_tolerance:
+        return 0
+    residual = np.asarray(readings) - (slope * np.asarray(intervals_ns) + intercept)
+    return int(np.sum(np.abs(residual) / abs(slope) <= window_ns))
+
+
+def spread_pct(gains):
+    gains = np.asarray(gains, dtype=float)
+    if gains.size < 2 or np.mean(gains) <= 0:
+        raise MeasurementError("spread needs two or more positive gains")
+    return float((gains.max() - gains.min()) / gains.mean() * 100.0)
+
+
+def settle_ns(t, v, edge_s, end_s, tolerance_v=1e-3, final_window_s=2e-9):
+    """Time from edge_s to the last moment v is more than tolerance_v off its final value, which is
+    the mean over the last final_window_s before end_s."""
+    if not t[0] <= edge_s < end_s - final_window_s <= t[-1]:
+        raise MeasurementError("settling window outside the record")
+    tail = (t >= end_s - final_window_s) & (t <= end_s)
+    final = np.mean(v[tail]) if np.any(tail) else value_at(t, v, end_s)[0]
+    window = (t >= edge_s) & (t <= end_s)
+    times = t[window]
+    off = np.abs(v[window] - final) > tolerance_v
+    if not np.any(off):
+        return 0.0
+    last = np.nonzero(off)[0][-1]
+    if last + 1 < times.size:
+        # crossing between the last sample outside and the next one inside
+        t0, t1 = times[last], times[last + 1]
+        e0 = abs(v[window][last] - final) - tolerance_v
+        e1 = abs(v[window][last + 1] - final) - tolerance_v
+        crossing = t0 + (t1 - t0) * e0 / (e0 - e1)
+    else:
+        crossing = times[last]
+    return float((crossing - edge_s) * 1e9)
+
+
+def change_mv(t, v, t0_s, t1_s):
+    """Magnitude of the change of v between two times, in mV."""
+    v0, v1 = value_at(t, v, [t0_s, t1_s])
+    return float(abs(v1 - v0) * 1e3)
+
+
+def mean_power_mw(t, supplies, t0_s, t1_s):
+    """Mean power delivered by supplies, a list of (voltage, current) waveform pairs with ngspice's
+    sign (current into the source's positive terminal), over t0_s to t1_s."""
+    if not t[0] <= t0_s < t1_s <= t[-1]:
+        raise MeasurementError("power window outside the record")
+    inside = (t > t0_s) & (t < t1_s)
+    grid = np.concatenate(([t0_s], t[inside], [t1_s]))
+    total = 0.0
+    for voltage, current in supplies:
+        power = -np.interp(grid, t, voltage) * np.interp(grid, t, current)
+        total += np.trapezoid(power, grid) / (t1_s - t0_s)
+    return float(total * 1e3)
+
+
+BOLTZMANN = 1.380649e-23
+
+
+def integrated_noise_v(frequency, current_density, capacitance, interval_s):
+    """RMS voltage that a current noise density (A/sqrt(Hz), one-sided) leaves on a capacitor
+    integrating it for interval_s: the window's transfer is interval_s * sinc(f * interval_s)."""
+    window = interval_s * np.sinc(frequency * interval_s)
+    variance = np.trapezoid(current_density ** 2 * window ** 2, frequency) / capacitance ** 2
+    return float(np.sqrt(variance))
+
+
+def ktc_v(capacitance, temperature_c):
+    return float(np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance))
+
+
+def rms_v(frequency, voltage_density):
+    return float(np.sqrt(np.trapezoid(voltage_density ** 2, frequency)))

@@ -1,0 +1,148 @@
+"""Figures of a ringstore testbench run, printed as 'name = value' for signoff.
+
+Usage: python3 -m ringstore.post BENCH [RUN_FOLDER]
+The run folder defaults to $SIGNOFF_DIR; the schedule is build/stim/BENCH.json.
+"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ringstore import measure
+
+NS = 1e-9
+
+# design slope at the hold node (mV/ns) and the read gain the plan budgets (5 % bus share)
+HOLD_SLOPE_MV_NS = {1: 14.0, 2: 8.0}
+READ_GAIN = 0.95
+
+
+def readings(columns, reads):
+    """Reset reading minus final reading at OUT for each read, in volts."""
+    t, out = columns["time"], columns["v(out)"]
+    reset = measure.value_at(t, out, [read["reset_ns"] * NS for read in reads])
+    final = measure.value_at(t, out, [read["sample_ns"] * NS for read in reads])
+    return reset - final
+
+
+def by_range(reads, values):
+    groups = {}
+    for read, value in zip(reads, values):
+        write = read["write"]
+        groups.setdefault(write["range"], ([], []))
+        groups[write["range"]][0].append(write["interval_ns"])
+        groups[write["range"]][1].append(value)
+    return groups
+
+
+def whole(columns, record):
+    values = readings(columns, record["reads"])
+    groups = by_range(record["reads"], values)
+    figures = {"channels_ok": 0}
+    for read, value in zip(record["reads"], values):
+        figures[f"r{read['write']['range']}_ch{read['channel']}_mv"] = value * 1e3
+    for range_, (intervals, values) in sorted(groups.items()):
+        design = HOLD_SLOPE_MV_NS[range_] * 1e-3 * READ_GAIN
+        figures["channels_ok"] += measure.channels_ok(intervals, values, design)
+        figures[f"r{range_}_slope_mv_ns"] = measure.line_fit(intervals, values)[0] * 1e3
+    return figures
+
+
+def linearity(columns, record):
+    groups = by_range(record["reads"], readings(columns, record["reads"]))
+    figures = {}
+    for range_, (intervals, values) in sorted(groups.items()):
+        figures[f"r{range_}_dev_ns"] = measure.deviation_ns(intervals, values)
+        figures[f"r{range_}_slope_mv_ns"] = measure.line_fit(intervals, values)[0] * 1e3
+    return figures
+
+
+def spread(columns, record):
+    gains = readings(columns, record["reads"])
+    return {"gain_spread_pct": measure.spread_pct(gains), "gain_mean_mv": float(np.mean(gains)) * 1e3}
+
+
+def droop(columns, record):
+    t = columns["time"]
+    marks = record["marks"]
+    worst = 0.0
+    for phase, channels in (("bus_high", (0, 1)), ("bus_low", (2, 3))):
+        for channel in channels:
+            worst = max(worst, measure.change_mv(t, columns[f"v(xdut.h{channel})"],
+                                                 marks[f"{phase}_from"] * NS, marks[f"{phase}_to"] * NS))
+    return {"droop_mv": worst}
+
+
+def xtalk(columns, record):
+    marks = record["marks"]
+    return {"delta_mv": measure.change_mv(columns["time"], columns["v(xdut.h0)"],
+                                          marks["held_from"] * NS, marks["held_to"] * NS)}
+
+
+def settle(columns, record):
+    t, out = columns["time"], columns["v(out)"]
+    worst = 0.0
+    for read in record["reads"]:
+        worst = max(worst, measure.settle_ns(t, out, read["rsel_ns"] * NS, read["sample_ns"] * NS))
+    return {"settle_ns": worst}
+
+
+def power(columns, record):
+    t = columns["time"]
+    marks = record["marks"]
+    window = (marks["average_from"] * NS, marks["average_to"] * NS)
+    core = measure.mean_power_mw(t, [(columns["v(vdd)"], columns["i(vvdd)"])], *window)
+    read = measure.mean_power_mw(t, [(columns["v(vddr)"], columns["i(vvddr)"])], *window)
+    return {"total_mw": core + read, "vdd_mw": core, "vddr_mw": read}
+
+
+HOLD_FARAD = 2.0e-12
+FULL_SCALE_S = {1: 20e-9, 2: 35e-9}
+
+
+def noise(folder):
+    """Worse range of the timing noise estimate: integrated source and switch noise, kT/C of the
+    precharge and the follower's output noise referred to the hold node, over the slope."""
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    currents = measure.load_numbers(folder / "noise_op.txt", count=2)
+    output = measure.load_columns(folder / "noise_out.dat", scale="frequency")
+    follower = measure.rms_v(output["frequency"], output["onoise_spectrum"]) / READ_GAIN
+    figures = {}
+    for range_ in (1, 2):
+        spectrum = measure.load_columns(folder / f"noise_r{range_}.dat", scale="frequency")
+        current = abs(currents[range_ - 1])
+        if current <= 0:
+            raise measure.MeasurementError(f"no current in range {range_}")
+        integrated = measure.integrated_noise_v(spectrum["frequency"], spectrum["onoise_spectrum"],
+                                                HOLD_FARAD, FULL_SCALE_S[range_])
+        total = np.sqrt(integrated ** 2 + measure.ktc_v(HOLD_FARAD, temperature) ** 2 + follower ** 2)
+        figures[f"jitter_r{range_}_ns"] = total / (current / HOLD_FARAD) * 1e9
+    figures["jitter_rms_ns"] = max(figures["jitter_r1_ns"], figures["jitter_r2_ns"])
+    return figures
+
+
+FIGURES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
+           "xtalk": xtalk, "settle": settle, "power": power, "noise": None}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in FIGURES:
+        print(f"usage: post.py {{{','.join(FIGURES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    if bench == "noise":
+        figures = noise(folder)
+    else:
+        record = json.loads(Path("build/stim", f"{bench}.json").read_text())
+        figures = FIGURES[bench](measure.load_columns(folder / f"{bench}.dat"), record)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

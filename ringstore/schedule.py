@@ -1,0 +1,282 @@
+"""Control sequences of the ringstore testbenches, written as PWL sources."""
+
+import json
+import sys
+from pathlib import Path
+
+SLOT_NS = 50.0
+READ_SLOT_NS = 100.0
+EDGE_NS = 0.1
+
+# write slot
+WSEL_RISE_NS = 0.5
+PRE_FALL_NS = 5.0
+START_NS = 8.0
+PULSE_NS = 2.0
+WSEL_FALL_NS = 47.5
+CLR_AFTER_START_NS = {1: 22.0, 2: 37.0}
+
+# read slot
+RRST_NS = 20.0
+RSEL_RISE_NS = 22.0
+RSEL_FALL_NS = 96.0
+REN_LEAD_NS = 100.0
+
+LINES = (["RANGE", "START", "STOP", "CLR", "RRST", "REN"]
+         + [f"PRE{k}" for k in range(8)]
+         + [f"WSEL{k}" for k in range(8)]
+         + [f"RSEL{k}" for k in range(8)])
+
+DEFAULT_HIGH = {"CLR"} | {f"PRE{k}" for k in range(8)}
+
+
+class Sequence:
+    """Levels of every control line against time, and the sample points a bench reads.
+
+    Each operation appends level changes at given times. A line's level at time t is the one set by
+    the latest change at or before t, and of two changes at the same time the one issued later wins,
+    so back-to-back write slots keep CLR low across their common edge.
+    """
+
+    def __init__(self, start_ns=100.0):
+        self.now = start_ns
+        self.range = 1
+        self.order = 0
+        self.events = {line: [(0.0, -1, 1 if line in DEFAULT_HIGH else 0)] for line in LINES}
+        self.writes = []
+        self.reads = []
+        self.marks = {}
+
+    def set(self, line, t, level):
+        self.order += 1
+        self.events[line].append((t, self.order, level))
+
+    def pulse(self, line, t0, t1):
+        self.set(line, t0, 1)
+        self.set(line, t1, 0)
+
+    def level(self, line, t):
+        current = [event for event in self.events[line] if event[0] <= t]
+        return max(current)[2]
+
+    def enable_read(self):
+        self.set("REN", 0.0, 1)
+
+    def set_range(self, value):
+        """RANGE changes only between slots, while q is low."""
+        self.range = value
+        self.set("RANGE", self.now, 1 if value == 2 else 0)
+        self.now += SLOT_NS
+
+    def write(self, channel, interval_ns, start=True):
+        """One write slot; interval_ns None leaves the window to CLR (over range)."""
+        t = self.now
+        self.set(f"PRE{channel}", t + PRE_FALL_NS, 0)
+        self.pulse(f"WSEL{channel}", t + WSEL_RISE_NS, t + WSEL_FALL_NS)
+        clr_at = t + START_NS + CLR_AFTER_START_NS[self.range]
+        self.set("CLR", t, 0)
+        self.pulse("CLR", clr_at, clr_at + PULSE_NS)
+        self.set("CLR", t + SLOT_NS, 1)
+        if start:
+            self.pulse("START", t + START_NS, t + START_NS + PULSE_NS)
+            if interval_ns is not None:
+                stop = t + START_NS + interval_ns
+                self.pulse("STOP", stop, stop + PULSE_NS)
+        self.writes.append({"channel": channel, "interval_ns": interval_ns if start else 0.0,
+                            "range": self.range, "slot_ns": t})
+        self.now += SLOT_NS
+
+    def precharge(self, channel, length_ns=SLOT_NS):
+        """PRE high from now on; the next write of the channel drops it."""
+        self.set(f"PRE{channel}", self.now, 1)
+        self.now += length_ns
+
+    def read(self, channel, precharge_after=True):
+        t = self.now
+        self.pulse("RRST", t, t + RRST_NS)
+        self.pulse(f"RSEL{channel}", t + RSEL_RISE_NS, t + RSEL_FALL_NS)
+        written = [w for w in self.writes if w["channel"] == channel]
+        self.reads.append({"channel": channel, "write": written[-1] if written else None,
+                           "reset_ns": t + RRST_NS - 0.5, "rsel_ns": t + RSEL_RISE_NS,
+                           "sample_ns": t + RSEL_FALL_NS - 0.5})
+        self.now += READ_SLOT_NS
+        if precharge_after:
+            self.set(f"PRE{channel}", self.now, 1)
+
+    def wait(self, length_ns):
+        self.now += length_ns
+
+    def mark(self, name):
+        self.marks[name] = self.now
+
+    def edges(self, line):
+        """Times where the line changes, as (time_ns, new_level)."""
+        points = sorted({event[0] for event in self.events[line]})
+        changes = []
+        previous = self.level(line, 0.0)
+        for t in points:
+            if t > self.now:
+                break
+            value = self.level(line, t)
+            if value != previous:
+                changes.append((t, value))
+                previous = value
+        return self.level(line, 0.0), changes
+
+    def pwl(self, line, node):
+        initial, changes = self.edges(line)
+        level = "{vdd}"
+        points = [f"0 {level if initial else 0}"]
+        for t, value in changes:
+            before, after = (0, level) if value else (level, 0)
+            points.append(f"{t:.3f}n {before} {t + EDGE_NS:.3f}n {after}")
+        final = level if (changes[-1][1] if changes else initial) else 0
+        points.append(f"{self.now + 1.0:.3f}n {final}")
+        rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+        return f"V{line.lower()} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
+
+    def spice(self):
+        lines = [self.pwl(line, f"s_{line.lower()}") for line in LINES]
+        lines.append(f".param tstop={self.now:.1f}n")
+        return "\n".join(lines) + "\n"
+
+    def record(self):
+        return {"stop_ns": self.now, "writes": self.writes, "reads": self.reads, "marks": self.marks}
+
+
+# intervals written by the benches
+WHOLE_R1_NS = [12.0, 5.0, 18.0, 8.0, 20.0, 10.0, 15.0, 6.5]
+WHOLE_R2_NS = [22.0, 5.0, 35.0, 12.0, 30.0, 8.0, 26.0, 17.0]
+LINEARITY_R1_NS = [5.0 + step for step in range(16)]
+LINEARITY_R2_NS = [5.0 + 2.0 * step for step in range(16)]
+SPREAD_NS = 18.0
+FULL_SCALE_NS = {1: 20.0, 2: 35.0}
+HOLD_NS = 5000.0
+
+
+def whole():
+    seq = Sequence()
+    seq.enable_read()
+    for range_, intervals in ((1, WHOLE_R1_NS), (2, WHOLE_R2_NS)):
+        seq.set_range(range_)
+        for channel, interval in enumerate(intervals):
+            seq.write(channel, interval)
+        seq.wait(SLOT_NS)
+        for channel in range(8):
+            seq.read(channel)
+    return seq
+
+
+def linearity():
+    seq = Sequence()
+    seq.enable_read()
+    for range_, intervals in ((1, LINEARITY_R1_NS), (2, LINEARITY_R2_NS)):
+        seq.set_range(range_)
+        for interval in intervals:
+            seq.write(0, interval)
+            seq.read(0)
+            seq.wait(SLOT_NS)
+    return seq
+
+
+def spread():
+    seq = Sequence()
+    seq.enable_read()
+    seq.set_range(1)
+    for channel in range(8):
+        seq.write(channel, SPREAD_NS)
+    seq.wait(SLOT_NS)
+    for channel in range(8):
+        seq.read(channel)
+    return seq
+
+
+def droop():
+    """Two holds of 5 us: first with the bus reset to VDD, then with it pulled low by an over-range channel."""
+    seq = Sequence()
+    seq.enable_read()
+    seq.set_range(1)
+    seq.write(0, FULL_SCALE_NS[1])
+    seq.write(1, 5.0)
+    seq.write(2, FULL_SCALE_NS[1])
+    seq.write(3, 5.0)
+    seq.write(7, None)
+    seq.wait(SLOT_NS)
+
+    seq.set("RRST", seq.now, 1)
+    seq.mark("bus_high_from")
+    seq.wait(HOLD_NS)
+    seq.mark("bus_high_to")
+    seq.set("RRST", seq.now, 0)
+
+    seq.set("RSEL7", seq.now + 2.0, 1)
+    seq.wait(50.0)
+    seq.mark("bus_low_from")
+    seq.wait(HOLD_NS)
+    seq.mark("bus_low_to")
+    seq.set("RSEL7", seq.now, 0)
+    seq.wait(SLOT_NS)
+    return seq
+
+
+def xtalk():
+    seq = Sequence()
+    seq.enable_read()
+    seq.set_range(1)
+    seq.write(0, 10.0)
+    seq.mark("held_from")
+    for channel in range(1, 8):
+        seq.write(channel, FULL_SCALE_NS[1])
+    seq.mark("held_to")
+    seq.wait(SLOT_NS)
+    return seq
+
+
+def settle():
+    """Reads of a reset-level, a full-scale and an over-range channel, each after another level."""
+    seq = Sequence()
+    seq.enable_read()
+    seq.set_range(1)
+    seq.write(0, FULL_SCALE_NS[1])
+    seq.write(1, None, start=False)
+    seq.write(2, None)
+    seq.write(3, None, start=False)
+    seq.write(4, None, start=False)
+    seq.wait(SLOT_NS)
+    for channel in (1, 0, 3, 2, 4):
+        seq.read(channel)
+    return seq
+
+
+def power():
+    """Continuous writing in range 1 at full scale: PRE_k covers slot k-1."""
+    seq = Sequence()
+    seq.enable_read()
+    seq.set_range(1)
+    for slot in range(10):
+        channel = slot % 8
+        if slot == 2:
+            seq.mark("average_from")
+        seq.write(channel, FULL_SCALE_NS[1])
+        seq.set(f"PRE{(channel + 1) % 8}", seq.now - SLOT_NS, 1)
+    seq.mark("average_to")
+    seq.wait(SLOT_NS)
+    return seq
+
+
+BENCHES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
+           "xtalk": xtalk, "settle": settle, "power": power}
+
+
+def main(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, build in BENCHES.items():
+        seq = build()
+        header = f"* {name} stimulus, generated by ringstore/schedule.py; do not edit\n"
+        (folder / f"{name}.spice").write_text(header + seq.spice())
+        (folder / f"{name}.json").write_text(json.dumps(seq.record(), indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/stim")

@@ -1,0 +1,176 @@
+import math
+
+import numpy as np
+import pytest
+
+from ringstore import measure
+
+
+def write_columns(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def test_load_columns_reads_named_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    write_columns(path, ["time", "v(out)"], [[0, 1.0], [1e-9, 1.5], [2e-9, 2.0]])
+    columns = measure.load_columns(path)
+    assert columns["v(out)"][1] == pytest.approx(1.5)
+    assert columns["time"][-1] == pytest.approx(2e-9)
+
+
+def test_load_columns_fails_on_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.load_columns(tmp_path / "absent.dat")
+
+
+def test_load_columns_fails_on_garbled_rows(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(out)\n0 1.0\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.load_columns(path)
+
+
+def test_load_columns_fails_without_time_header(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1.0\n1e-9 1.1\n2e-9 1.2\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.load_columns(path)
+
+
+def test_load_columns_fails_on_column_count(tmp_path):
+    path = tmp_path / "run.dat"
+    write_columns(path, ["time", "v(out)", "v(h0)"], [[0, 1.0], [1e-9, 1.1]])
+    with pytest.raises(measure.MeasurementError):
+        measure.load_columns(path)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 10.0, 30.0])
+    assert measure.value_at(t, v, 1.5)[0] == pytest.approx(20.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.value_at(t, v, 2.5)
+
+
+def test_deviation_of_a_pattern_the_fit_cannot_absorb():
+    # residual [d, -d, -d, d] is orthogonal to 1 and x, so the fit is the underlying line
+    slope = 0.014
+    x = np.array([5.0, 6.0, 7.0, 8.0])
+    d = 0.0014
+    y = 0.1 + slope * x + d * np.array([1, -1, -1, 1])
+    assert measure.deviation_ns(x, y) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_deviation_does_not_depend_on_the_sign_of_the_slope():
+    x = np.array([5.0, 6.0, 7.0, 8.0])
+    y = 1.0 - 0.008 * x + 0.0008 * np.array([1, -1, -1, 1])
+    assert measure.deviation_ns(x, y) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_line_fit_needs_two_distinct_points():
+    with pytest.raises(measure.MeasurementError):
+        measure.line_fit([5.0, 5.0], [0.1, 0.2])
+
+
+def test_channels_ok_counts_points_near_the_line():
+    x = np.array([12.0, 5.0, 18.0, 8.0, 20.0, 10.0, 15.0, 6.5])
+    y = 0.0133 * x + 0.02
+    assert measure.channels_ok(x, y, 0.0133) == 8
+    y[2] += 0.0133 * 1.2
+    assert measure.channels_ok(x, y, 0.0133) == 7
+
+
+def test_channels_ok_is_zero_when_the_slope_is_far_from_design():
+    x = np.linspace(5.0, 20.0, 8)
+    assert measure.channels_ok(x, 0.0133 * x, 0.0133 * 1.1) == 8
+    assert measure.channels_ok(x, 0.0133 * x, 0.0133 * 2.0) == 0
+    assert measure.channels_ok(x, 0.0133 * x, 0.0133 / 2.0) == 0
+
+
+def test_spread_is_range_over_mean_in_either_order():
+    gains = [0.250, 0.2525, 0.2475, 0.250]
+    assert measure.spread_pct(gains) == pytest.approx(2.0, rel=1e-9)
+    assert measure.spread_pct(gains[::-1]) == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.spread_pct([0.25])
+
+
+def exponential_step(start_v, end_v, edge_s, tau_s):
+    t = np.linspace(0.0, 120e-9, 24001)
+    v = np.where(t < edge_s, start_v, end_v + (start_v - end_v) * np.exp(-(t - edge_s) / tau_s))
+    return t, v
+
+
+@pytest.mark.parametrize("start_v, end_v", [(2.2, 1.9), (1.9, 2.2)])
+def test_settle_of_an_exponential_in_both_directions(start_v, end_v):
+    t, v = exponential_step(start_v, end_v, 10e-9, 5e-9)
+    expected = 5.0 * math.log(0.3 / 1e-3)
+    assert measure.settle_ns(t, v, 10e-9, 110e-9) == pytest.approx(expected, abs=0.05)
+
+
+def test_settle_is_measured_from_the_given_edge():
+    t, v = exponential_step(2.2, 1.9, 20e-9, 5e-9)
+    late = measure.settle_ns(t, v, 10e-9, 110e-9)
+    assert late == pytest.approx(10.0 + 5.0 * math.log(0.3 / 1e-3), abs=0.05)
+
+
+def test_settle_fails_outside_the_record():
+    t, v = exponential_step(2.2, 1.9, 10e-9, 5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_ns(t, v, 10e-9, 200e-9)
+
+
+def test_change_is_a_magnitude_in_mv():
+    t = np.array([0.0, 1e-6, 2e-6])
+    assert measure.change_mv(t, np.array([0.90, 0.895, 0.893]), 0.0, 2e-6) == pytest.approx(7.0)
+    assert measure.change_mv(t, np.array([0.893, 0.895, 0.90]), 0.0, 2e-6) == pytest.approx(7.0)
+
+
+def test_mean_power_of_two_supplies():
+    t = np.linspace(0.0, 100e-9, 1001)
+    vdd = np.full_like(t, 1.2)
+    idd = np.full_like(t, -100e-6)
+    vddr = np.full_like(t, 3.3)
+    iddr = np.full_like(t, -70e-6)
+    total = measure.mean_power_mw(t, [(vdd, idd), (vddr, iddr)], 10e-9, 90e-9)
+    assert total == pytest.approx(0.12 + 0.231, rel=1e-9)
+
+
+def test_mean_power_keeps_a_short_pulse():
+    t = np.array([0.0, 49.99e-9, 50e-9, 50.1e-9, 50.11e-9, 100e-9])
+    current = np.array([0.0, 0.0, -1e-3, -1e-3, 0.0, 0.0])
+    vdd = np.full_like(t, 1.0)
+    energy_j = 1.0 * 1e-3 * (0.1e-9 + 0.5 * 0.01e-9 * 2)
+    assert measure.mean_power_mw(t, [(vdd, current)], 0.0, 100e-9) == pytest.approx(
+        energy_j / 100e-9 * 1e3, rel=1e-6)
+
+
+def test_white_current_noise_on_an_integrating_capacitor():
+    # sigma = s * sqrt(T / 2) / C for a one-sided white density s
+    frequency = np.linspace(0.0, 50e9, 2000001)
+    density = np.full_like(frequency, 1e-12)
+    sigma = measure.integrated_noise_v(frequency, density, 2e-12, 20e-9)
+    assert sigma == pytest.approx(1e-12 * math.sqrt(10e-9) / 2e-12, rel=0.02)
+    longer = measure.integrated_noise_v(frequency, density, 2e-12, 40e-9)
+    assert longer / sigma == pytest.approx(math.sqrt(2.0), rel=0.02)
+
+
+def test_ktc_and_band_rms():
+    assert measure.ktc_v(2e-12, 27.0) == pytest.approx(45.5e-6, rel=0.01)
+    assert measure.ktc_v(2e-12, 125.0) > measure.ktc_v(2e-12, -40.0)
+    frequency = np.linspace(0.0, 1e6, 1001)
+    assert measure.rms_v(frequency, np.full_like(frequency, 1e-8)) == pytest.approx(1e-5)
+
+
+def test_load_numbers_needs_the_right_count(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("-2.8e-05 -1.6e-05\n")
+    assert measure.load_numbers(path, 2) == pytest.approx([-2.8e-05, -1.6e-05])
+    with pytest.raises(measure.MeasurementError):
+        measure.load_numbers(path, 3)
+    path.write_text("-2.8e-05 garbage\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.load_numbers(path, 2)

@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from ringstore import post, schedule
+
+NS = 1e-9
+
+
+def out_waveform(record, reading_of):
+    """OUT at the reset level before each read and reset minus reading_of(write) after it."""
+    times, values = [0.0], [2.2]
+    for read in record["reads"]:
+        times += [read["reset_ns"] * NS, read["rsel_ns"] * NS + 1 * NS, read["sample_ns"] * NS + 0.2 * NS]
+        values += [2.2, 2.2 - reading_of(read["write"]), 2.2 - reading_of(read["write"])]
+    times.append(record["stop_ns"] * NS)
+    values.append(2.2)
+    return {"time": np.array(times), "v(out)": np.array(values)}
+
+
+def ideal(write):
+    slope = post.HOLD_SLOPE_MV_NS[write["range"]] * 1e-3 * post.READ_GAIN
+    return 0.01 + slope * write["interval_ns"]
+
+
+def test_whole_counts_all_sixteen_on_an_ideal_converter():
+    record = schedule.whole().record()
+    figures = post.whole(out_waveform(record, ideal), record)
+    assert figures["channels_ok"] == 16
+    assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.95)
+    assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.95)
+
+
+def test_whole_drops_a_channel_read_from_the_wrong_capacitor():
+    record = schedule.whole().record()
+
+    def crossed(write):
+        if write["range"] == 1 and write["channel"] == 2:
+            return ideal(dict(write, interval_ns=schedule.WHOLE_R1_NS[3]))
+        return ideal(write)
+
+    # the wrong reading tilts range 1's line past 15 % of design, so none of its channels count
+    assert post.whole(out_waveform(record, crossed), record)["channels_ok"] == 8
+
+
+def test_whole_drops_a_single_reading_off_by_more_than_half_a_nanosecond():
+    record = schedule.whole().record()
+
+    def late(write):
+        shift = 0.8 if (write["range"] == 2 and write["channel"] == 5) else 0.0
+        return ideal(dict(write, interval_ns=write["interval_ns"] + shift))
+
+    assert post.whole(out_waveform(record, late), record)["channels_ok"] == 15
+
+
+def test_linearity_reports_zero_for_a_straight_line_and_a_known_bow():
+    record = schedule.linearity().record()
+    figures = post.linearity(out_waveform(record, ideal), record)
+    assert figures["r1_dev_ns"] == pytest.approx(0.0, abs=1e-6)
+
+    def bowed(write):
+        if write["range"] == 2 and write["interval_ns"] in (5.0, 35.0):
+            return ideal(write) + 0.5 * 8.0e-3 * post.READ_GAIN
+        return ideal(write)
+
+    figures = post.linearity(out_waveform(record, bowed), record)
+    assert figures["r1_dev_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert 0.3 < figures["r2_dev_ns"] < 0.5
+
+
+def settle_columns(record, taus_ns):
+    t = np.linspace(0.0, record["stop_ns"] * NS, 400001)
+    v = np.full_like(t, 2.2)
+    for read, tau in zip(record["reads"], taus_ns):
+        edge = read["rsel_ns"] * NS
+        end = read["sample_ns"] * NS + 0.5 * NS
+        window = (t >= edge) & (t < end)
+        v[window] = 2.0 + 0.2 * np.exp(-(t[window] - edge) / (tau * NS))
+    return {"time": t, "v(out)": v}
+
+
+def test_settle_takes_the_slowest_read_in_either_order():
+    record = schedule.settle().record()
+    slow = 5.0 * np.log(0.2 / 1e-3)
+    taus = [2.0, 5.0, 2.0, 2.0, 2.0]
+    assert post.settle(settle_columns(record, taus), record)["settle_ns"] == pytest.approx(slow, abs=0.1)
+    assert post.settle(settle_columns(record, taus[::-1]), record)["settle_ns"] == pytest.approx(slow, abs=0.1)
+
+
+def droop_columns(record, drops_mv):
+    t = np.array([0.0, record["stop_ns"] * NS])
+    columns = {"time": t}
+    for channel, drop in enumerate(drops_mv):
+        columns[f"v(xdut.h{channel})"] = np.array([1.0, 1.0 - drop * 1e-3 * record["stop_ns"] / 10000.0])
+    return columns
+
+
+def test_droop_takes_the_worst_channel_in_either_order():
+    record = schedule.droop().record()
+    a = post.droop(droop_columns(record, [4.0, 1.0, 2.0, 1.0]), record)["droop_mv"]
+    b = post.droop(droop_columns(record, [1.0, 2.0, 1.0, 4.0]), record)["droop_mv"]
+    assert a == pytest.approx(2.0, rel=1e-3)
+    assert b == pytest.approx(2.0, rel=1e-3)
+
+
+def test_post_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build/stim").mkdir(parents=True)
+    schedule.main(tmp_path / "build/stim")
+    with pytest.raises(Exception):
+        post.main(["post", "settle", str(tmp_path)])
+    assert post.main(["post", "nonsense"]) == 2
+
+
+def write_spectrum(path, density):
+    frequency = np.linspace(0.0, 50e9, 200001)
+    with open(path, "w") as handle:
+        handle.write("frequency onoise_spectrum\n")
+        for f in frequency:
+            handle.write(f"{f:.8e} {density:.8e}\n")
+
+
+def test_noise_takes_the_worse_range_with_ktc_and_follower(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "noise_op.txt").write_text("2.8e-05 1.6e-05\n")
+    write_spectrum(tmp_path / "noise_r1.dat", 1e-12)
+    write_spectrum(tmp_path / "noise_r2.dat", 1e-12)
+    write_spectrum(tmp_path / "noise_out.dat", 0.0)
+    figures = post.noise(tmp_path)
+    ktc = np.sqrt(1.380649e-23 * 300.15 / 2e-12)
+    r1 = np.sqrt((1e-12 * np.sqrt(10e-9) / 2e-12) ** 2 + ktc ** 2) / (28e-6 / 2e-12) * 1e9
+    r2 = np.sqrt((1e-12 * np.sqrt(17.5e-9) / 2e-12) ** 2 + ktc ** 2) / (16e-6 / 2e-12) * 1e9
+    assert figures["jitter_r1_ns"] == pytest.approx(r1, rel=0.02)
+    assert figures["jitter_r2_ns"] == pytest.approx(r2, rel=0.02)
+    assert figures["jitter_rms_ns"] == pytest.approx(max(r1, r2), rel=0.02)
