@@ -47,3 +47,4 @@ xdut VDD 0 VDDR IREF RANGE START STOP CLR
 + RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7
 + RRST REN OUT ringstore
 cpad OUT 0 2p
+

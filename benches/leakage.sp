@@ -55,5 +55,33 @@ let leak_b_full_meas_na = -i(v.xb.vmeas1) * 1e9
 echo "leak_b_full_meas_na = $&leak_b_full_meas_na"
 let leak_b_full_read_na = -i(v.xb.vread1) * 1e9
 echo "leak_b_full_read_na = $&leak_b_full_read_na"
+
+* the same at 125 C, so the sf corner is read hot too
+option temp=125
+op
+let hot_leak_a_near_pre_na = -i(v.xa.vpre0) * 1e9
+echo "hot_leak_a_near_pre_na = $&hot_leak_a_near_pre_na"
+let hot_leak_a_near_meas_na = -i(v.xa.vmeas0) * 1e9
+echo "hot_leak_a_near_meas_na = $&hot_leak_a_near_meas_na"
+let hot_leak_a_near_read_na = -i(v.xa.vread0) * 1e9
+echo "hot_leak_a_near_read_na = $&hot_leak_a_near_read_na"
+let hot_leak_a_full_pre_na = -i(v.xa.vpre1) * 1e9
+echo "hot_leak_a_full_pre_na = $&hot_leak_a_full_pre_na"
+let hot_leak_a_full_meas_na = -i(v.xa.vmeas1) * 1e9
+echo "hot_leak_a_full_meas_na = $&hot_leak_a_full_meas_na"
+let hot_leak_a_full_read_na = -i(v.xa.vread1) * 1e9
+echo "hot_leak_a_full_read_na = $&hot_leak_a_full_read_na"
+let hot_leak_b_near_pre_na = -i(v.xb.vpre0) * 1e9
+echo "hot_leak_b_near_pre_na = $&hot_leak_b_near_pre_na"
+let hot_leak_b_near_meas_na = -i(v.xb.vmeas0) * 1e9
+echo "hot_leak_b_near_meas_na = $&hot_leak_b_near_meas_na"
+let hot_leak_b_near_read_na = -i(v.xb.vread0) * 1e9
+echo "hot_leak_b_near_read_na = $&hot_leak_b_near_read_na"
+let hot_leak_b_full_pre_na = -i(v.xb.vpre1) * 1e9
+echo "hot_leak_b_full_pre_na = $&hot_leak_b_full_pre_na"
+let hot_leak_b_full_meas_na = -i(v.xb.vmeas1) * 1e9
+echo "hot_leak_b_full_meas_na = $&hot_leak_b_full_meas_na"
+let hot_leak_b_full_read_na = -i(v.xb.vread1) * 1e9
+echo "hot_leak_b_full_read_na = $&hot_leak_b_full_read_na"
 .endc
 .end
