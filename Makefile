@@ -5,11 +5,15 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists stimuli test pytest signoff main clean
+.PHONY: all setup netlists stimuli test pytest signoff main plots clean
 
 all: netlists stimuli
 
 netlists: $(NETLISTS)
+
+# python packages the measurement code and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 # xschem needs $(HOME)/.xschem, and 'set undo_type memory' keeps parallel runs from colliding
 build/%.spice: xschem/%.sch
@@ -24,13 +28,18 @@ build/stim/whole.json: ringstore/schedule.py
 	$(PYTHON) -m ringstore.schedule build/stim
 
 # the whole converter at typical, printing the readings of both ranges
-main: all
+main: setup all
 	signoff sim signoff/ringstore.toml whole --corner tt
 
-pytest: stimuli
+# README figures, after 'signoff sim' of linearity and whole at tt
+plots: setup
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) -m ringstore.plots doc
+
+pytest: setup stimuli
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -2,7 +2,8 @@
 * Each range's source and switch run at the operating point of a measurement: q high through the real
 * select driver, channel 0 conducting, its hold node pinned at mid-scale by a sense source. The
 * current noise into the hold node and the follower's output noise are written for the post script,
-* which adds kT/C and refers the sum to time through the slope.
+* which adds kT/C and refers the sum to time through the slope. The idle channels are precharged:
+* left floating at -40 C, their nodes stop the Sparse 1.3 operating point.
 vvdd VDD 0 {vdd}
 vvddr VDDR 0 {vddr}
 vhold hold 0 {vdd - 0.14}
@@ -13,7 +14,7 @@ vr2 range2 0 {vdd}
 iref1 VDD iref1 10u ac 1
 rref1 VDD iref1 10Meg
 xisrc1 VDD 0 iref1 range1 a1 ibuf1 isrc
-xsel1 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gd1 g10 g11 g12 g13 g14 g15 g16 g17
+xsel1 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD gd1 g10 g11 g12 g13 g14 g15 g16 g17
 + h10 h11 h12 h13 h14 h15 h16 h17 holdarray
 xsw1 VDD 0 a1 gd1 g10 g11 g12 g13 g14 g15 g16 g17 h10 h11 h12 h13 h14 h15 h16 h17 steer
 vsense1 hold h10 0
@@ -22,7 +23,7 @@ hsense1 n1 0 vsense1 1
 iref2 VDD iref2 10u ac 1
 rref2 VDD iref2 10Meg
 xisrc2 VDD 0 iref2 range2 a2 ibuf2 isrc
-xsel2 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gd2 g20 g21 g22 g23 g24 g25 g26 g27
+xsel2 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD gd2 g20 g21 g22 g23 g24 g25 g26 g27
 + h20 h21 h22 h23 h24 h25 h26 h27 holdarray
 xsw2 VDD 0 a2 gd2 g20 g21 g22 g23 g24 g25 g26 g27 h20 h21 h22 h23 h24 h25 h26 h27 steer
 vsense2 hold h20 0
@@ -34,6 +35,8 @@ cpad out 0 2p
 
 .control
 set num_threads=1
+* ngspice has no noise analysis under KLU
+option sparse
 op
 let i1 = i(vsense1)
 let i2 = i(vsense2)

@@ -60,8 +60,12 @@ went into the plan or the design, and the bench or run that covers it now.
      - A 1 mS follower driven through 16 to 33 kOhm of RSEL looked inductive and rang into 2 pF
        with a Q of 1.2 to 1.7.
      - serious
-     - The follower runs at about 60 uA in strong inversion (gm about 0.4 mS, C_gs about 30 fF),
-       and gm R_RSEL C_gs stays under a quarter of the load for R_RSEL up to 40 kOhm.
+     - The plan ran the follower at about 60 uA (gm about 0.4 mS, C_gs about 30 fF) and kept
+       gm R_RSEL C_gs under a quarter of the load for R_RSEL up to 40 kOhm. The design now runs it at
+       about 125 uA (gm 0.72 mS, C_gs 34 fF at tt) so that OUT settles within the 20 ns RRST
+       (``doc/failures/read_reset.rst``), and the RSEL pair, lengthened for leakage, has about
+       42 kOhm at ss_cold near full scale. The product is then about twice the plan's bound, and the
+       ``settle`` bench is what decides.
      - ``settle`` at every corner. STATUS_R6
    * - R7
      - A range-1 window without STOP ran to a CLR at 45 ns and discharged 0.54 V.

@@ -15,9 +15,10 @@ from ringstore import measure
 
 NS = 1e-9
 
-# design slope at the hold node (mV/ns) and the read gain the plan budgets (5 % bus share)
+# design slope at the hold node (mV/ns), and the read gain: about 30 fF of bus on 2 pF and a follower
+# gain of 0.995
 HOLD_SLOPE_MV_NS = {1: 14.0, 2: 8.0}
-READ_GAIN = 0.95
+READ_GAIN = 0.98
 
 
 def readings(columns, reads):

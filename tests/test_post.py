@@ -26,8 +26,8 @@ def test_whole_counts_all_sixteen_on_an_ideal_converter():
     record = schedule.whole().record()
     figures = post.whole(out_waveform(record, ideal), record)
     assert figures["channels_ok"] == 16
-    assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.95)
-    assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.95)
+    assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.98)
+    assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.98)
 
 
 def test_whole_drops_a_channel_read_from_the_wrong_capacitor():

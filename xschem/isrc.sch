@@ -375,3 +375,34 @@ C {lab_pin.sym} 2120 30 0 1 {name=l266 sig_type=std_logic lab=VSS}
 C {capa.sym} 2240 0 0 0 {name=Cw26 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2240 -30 0 1 {name=l267 sig_type=std_logic lab=vcas_leg}
 C {lab_pin.sym} 2240 30 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MP_LEG_LIFT0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {range 2: leg sources fed from VDD, cascode at -1 V V_GS, so it leaks nothing into A} 2690 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 270 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2580 300 0 0 {name=l270 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 2620 330 0 1 {name=l271 sig_type=std_logic lab=s_leg0}
+C {lab_pin.sym} 2620 300 0 1 {name=l272 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 300 0 0 {name=MP_LEG_LIFT1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=l273 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 300 0 0 {name=l274 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 3020 330 0 1 {name=l275 sig_type=std_logic lab=s_leg1}
+C {lab_pin.sym} 3020 300 0 1 {name=l276 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 300 0 0 {name=MP_LEG_LIFT2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 270 0 1 {name=l277 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 300 0 0 {name=l278 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 3420 330 0 1 {name=l279 sig_type=std_logic lab=s_leg2}
+C {lab_pin.sym} 3420 300 0 1 {name=l280 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 300 0 0 {name=MP_LEG_LIFT3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 270 0 1 {name=l281 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 300 0 0 {name=l282 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 3820 330 0 1 {name=l283 sig_type=std_logic lab=s_leg3}
+C {lab_pin.sym} 3820 300 0 1 {name=l284 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 300 0 0 {name=MP_LEG_LIFT4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 270 0 1 {name=l285 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4180 300 0 0 {name=l286 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 4220 330 0 1 {name=l287 sig_type=std_logic lab=s_leg4}
+C {lab_pin.sym} 4220 300 0 1 {name=l288 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 300 0 0 {name=MP_LEG_LIFT5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 1 {name=l289 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4580 300 0 0 {name=l290 sig_type=std_logic lab=di_range_n}
+C {lab_pin.sym} 4620 330 0 1 {name=l291 sig_type=std_logic lab=s_leg5}
+C {lab_pin.sym} 4620 300 0 1 {name=l292 sig_type=std_logic lab=VDD}
