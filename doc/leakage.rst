@@ -74,7 +74,7 @@ Currents in nA at 125 C:
      - 0.024
 
 The worst node is at full scale at ff with the bus high, 3.2 nA. The ``droop`` bench at ff_hot
-measured 9.23 mV on the schematic, inside the 10 mV row but with little to spare.
+measured 8.81 mV on the schematic (commit aa291f4), inside the 10 mV row but with little to spare.
 
 How the sizes were chosen
 -------------------------

@@ -15,6 +15,7 @@ needs to.
 Fix
 ---
 PRE pairs of 4u/0.5u, which give exactly the 3.5 kOhm that one slot of precharge allows at ss_cold,
-and RSEL pairs of 0.5u/0.3u. ``droop`` at ff_hot then read 9.2 mV. In the ``power`` sequence at
+and RSEL pairs of 0.5u/0.3u. ``droop`` at ff_hot then read 9.2 mV, and 8.8 mV once the nodes were
+brought to their full 2.0 pF (``slope_centering.rst``). In the ``power`` sequence at
 ss_cold a channel came back from full scale to 0.24 mV below VDD by the time its PRE fell. The
 numbers are in ``doc/leakage.rst``.
