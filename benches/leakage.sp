@@ -30,58 +30,24 @@ xb VDD VDDR near full 0 VDD over leakage_copy
 
 .control
 set num_threads=1
-op
-let leak_a_near_pre_na = -i(v.xa.vpre0) * 1e9
-echo "leak_a_near_pre_na = $&leak_a_near_pre_na"
-let leak_a_near_meas_na = -i(v.xa.vmeas0) * 1e9
-echo "leak_a_near_meas_na = $&leak_a_near_meas_na"
-let leak_a_near_read_na = -i(v.xa.vread0) * 1e9
-echo "leak_a_near_read_na = $&leak_a_near_read_na"
-let leak_a_full_pre_na = -i(v.xa.vpre1) * 1e9
-echo "leak_a_full_pre_na = $&leak_a_full_pre_na"
-let leak_a_full_meas_na = -i(v.xa.vmeas1) * 1e9
-echo "leak_a_full_meas_na = $&leak_a_full_meas_na"
-let leak_a_full_read_na = -i(v.xa.vread1) * 1e9
-echo "leak_a_full_read_na = $&leak_a_full_read_na"
-let leak_b_near_pre_na = -i(v.xb.vpre0) * 1e9
-echo "leak_b_near_pre_na = $&leak_b_near_pre_na"
-let leak_b_near_meas_na = -i(v.xb.vmeas0) * 1e9
-echo "leak_b_near_meas_na = $&leak_b_near_meas_na"
-let leak_b_near_read_na = -i(v.xb.vread0) * 1e9
-echo "leak_b_near_read_na = $&leak_b_near_read_na"
-let leak_b_full_pre_na = -i(v.xb.vpre1) * 1e9
-echo "leak_b_full_pre_na = $&leak_b_full_pre_na"
-let leak_b_full_meas_na = -i(v.xb.vmeas1) * 1e9
-echo "leak_b_full_meas_na = $&leak_b_full_meas_na"
-let leak_b_full_read_na = -i(v.xb.vread1) * 1e9
-echo "leak_b_full_read_na = $&leak_b_full_read_na"
 
-* the same at 125 C, so the sf corner is read hot too
-option temp=125
-op
-let hot_leak_a_near_pre_na = -i(v.xa.vpre0) * 1e9
-echo "hot_leak_a_near_pre_na = $&hot_leak_a_near_pre_na"
-let hot_leak_a_near_meas_na = -i(v.xa.vmeas0) * 1e9
-echo "hot_leak_a_near_meas_na = $&hot_leak_a_near_meas_na"
-let hot_leak_a_near_read_na = -i(v.xa.vread0) * 1e9
-echo "hot_leak_a_near_read_na = $&hot_leak_a_near_read_na"
-let hot_leak_a_full_pre_na = -i(v.xa.vpre1) * 1e9
-echo "hot_leak_a_full_pre_na = $&hot_leak_a_full_pre_na"
-let hot_leak_a_full_meas_na = -i(v.xa.vmeas1) * 1e9
-echo "hot_leak_a_full_meas_na = $&hot_leak_a_full_meas_na"
-let hot_leak_a_full_read_na = -i(v.xa.vread1) * 1e9
-echo "hot_leak_a_full_read_na = $&hot_leak_a_full_read_na"
-let hot_leak_b_near_pre_na = -i(v.xb.vpre0) * 1e9
-echo "hot_leak_b_near_pre_na = $&hot_leak_b_near_pre_na"
-let hot_leak_b_near_meas_na = -i(v.xb.vmeas0) * 1e9
-echo "hot_leak_b_near_meas_na = $&hot_leak_b_near_meas_na"
-let hot_leak_b_near_read_na = -i(v.xb.vread0) * 1e9
-echo "hot_leak_b_near_read_na = $&hot_leak_b_near_read_na"
-let hot_leak_b_full_pre_na = -i(v.xb.vpre1) * 1e9
-echo "hot_leak_b_full_pre_na = $&hot_leak_b_full_pre_na"
-let hot_leak_b_full_meas_na = -i(v.xb.vmeas1) * 1e9
-echo "hot_leak_b_full_meas_na = $&hot_leak_b_full_meas_na"
-let hot_leak_b_full_read_na = -i(v.xb.vread1) * 1e9
-echo "hot_leak_b_full_read_na = $&hot_leak_b_full_read_na"
+* copy a has the read bus at VDD, copy b pulled low; the second pass reads the sf corner hot too
+foreach hot 0 1
+  if $hot = 1
+    option temp=125
+    set prefix = hot_leak
+  else
+    set prefix = leak
+  end
+  op
+  foreach copy a b
+    foreach device pre meas read
+      let near = -i(v.x{$copy}.v{$device}0) * 1e9
+      let full = -i(v.x{$copy}.v{$device}1) * 1e9
+      echo "{$prefix}_{$copy}_near_{$device}_na = $&near"
+      echo "{$prefix}_{$copy}_full_{$device}_na = $&full"
+    end
+  end
+end
 .endc
 .end

@@ -23,7 +23,8 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - Per-channel saturated measure switches on node A (Stevens, section 3.1) with no series write
        switch. An idle measure switch is held off at about -0.4 V of V_GS. PRE and RSEL are stacked
-       pairs at the smallest widths their jobs allow.
+       pairs sized from the leakage run (PRE at the largest on-resistance one slot of precharge
+       allows).
      - ``droop`` (125 C, every corner), ``xtalk`` and the hold-node leakage run in
        ``doc/leakage.rst``. Met on the schematic at every corner (commit aa291f4): droop 0.93 to 8.81 mV, worst at ff_hot, and crosstalk at most 0.63 mV. The first PRE sizing failed (``doc/failures/droop_pre_pair.rst``).
    * - R2

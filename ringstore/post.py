@@ -16,7 +16,7 @@ from ringstore import measure
 NS = 1e-9
 
 # design slope at the hold node (mV/ns), and the read gain: about 30 fF of bus on 2 pF and a follower
-# gain of 0.995
+# gain of 0.993
 HOLD_SLOPE_MV_NS = {1: 14.0, 2: 8.0}
 READ_GAIN = 0.98
 

@@ -51,7 +51,7 @@ C {lab_pin.sym} 220 -380 0 1 {name=l13 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 180 -350 0 0 {name=l14 sig_type=std_logic lab=di_rsel_n0}
 C {lab_pin.sym} 220 -320 0 1 {name=l15 sig_type=std_logic lab=rs_mid0}
 C {lab_pin.sym} 220 -350 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {L 0.3: 0.5 nA at ff 125 C} 290 -360 0 0 0.2 0.2 {}
+T {L 0.3: 0.66 nA at ff 125 C, 42 kOhm at ss_cold} 290 -360 0 0 0.2 0.2 {}
 C {capa.sym} 300 -200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 -230 0 1 {name=l17 sig_type=std_logic lab=di_rsel_n0}
 C {lab_pin.sym} 300 -170 0 1 {name=l18 sig_type=std_logic lab=VSS}
@@ -296,43 +296,43 @@ C {lab_pin.sym} 2380 0 0 0 {name=l198 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 2420 30 0 1 {name=l199 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 2420 0 0 1 {name=l200 sig_type=std_logic lab=VDDR}
 T {10 uA diode} 2490 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MP_BIAS0 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MP_BIAS0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l201 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 2780 0 0 0 {name=l202 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 2820 30 0 1 {name=l203 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2820 0 0 1 {name=l204 sig_type=std_logic lab=VDDR}
-T {6 x 21 uA: slews the pad 0.3 V in 5 ns} 2890 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3120 0 0 0 {name=MP_BIAS1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6 x 21 uA, two diode fingers each: slews the pad 0.3 V in 5 ns} 2890 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3120 0 0 0 {name=MP_BIAS1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3140 -30 0 1 {name=l205 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 3100 0 0 0 {name=l206 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 3140 30 0 1 {name=l207 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3140 0 0 1 {name=l208 sig_type=std_logic lab=VDDR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3440 0 0 0 {name=MP_BIAS2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3440 0 0 0 {name=MP_BIAS2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3460 -30 0 1 {name=l209 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 3420 0 0 0 {name=l210 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 3460 30 0 1 {name=l211 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3460 0 0 1 {name=l212 sig_type=std_logic lab=VDDR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3760 0 0 0 {name=MP_BIAS3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3760 0 0 0 {name=MP_BIAS3 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -30 0 1 {name=l213 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 3740 0 0 0 {name=l214 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 3780 30 0 1 {name=l215 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 3780 0 0 1 {name=l216 sig_type=std_logic lab=VDDR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4080 0 0 0 {name=MP_BIAS4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4080 0 0 0 {name=MP_BIAS4 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4100 -30 0 1 {name=l217 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 4060 0 0 0 {name=l218 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 4100 30 0 1 {name=l219 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4100 0 0 1 {name=l220 sig_type=std_logic lab=VDDR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4400 0 0 0 {name=MP_BIAS5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 0 0 0 {name=MP_BIAS5 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -30 0 1 {name=l221 sig_type=std_logic lab=VDDR}
 C {lab_pin.sym} 4380 0 0 0 {name=l222 sig_type=std_logic lab=pdiode}
 C {lab_pin.sym} 4420 30 0 1 {name=l223 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 4420 0 0 1 {name=l224 sig_type=std_logic lab=VDDR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MP_FOLLOW l=0.45u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MP_FOLLOW l=0.45u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l225 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2380 300 0 0 {name=l226 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2420 330 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l228 sig_type=std_logic lab=OUT}
-T {125 uA: tau = C/gm about 2.5 ns into 2 pF} 2490 290 0 0 0.2 0.2 {}
+T {125 uA, gm 0.72 mS: C/gm 2.8 ns into 2 pF} 2490 290 0 0 0.2 0.2 {}
 C {capa.sym} 2800 300 0 0 {name=Cw17 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2800 270 0 1 {name=l229 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2800 330 0 1 {name=l230 sig_type=std_logic lab=VSS}

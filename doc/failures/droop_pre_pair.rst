@@ -1,7 +1,7 @@
 Droop at ff_hot from the PRE pair
 =================================
 
-The first ``droop`` run at ff_hot read 15.5 mV against the 10 mV row. The held node was charged up,
+The first ``droop`` run at ff_hot (schematic, the sizes of commit e3cd37e) read 15.5 mV against the 10 mV row. The held node was charged up,
 not down: the leakage run gave 4.4 nA through the stacked PRE pair (4u/0.25u) and 1.0 nA through
 the RSEL pair (0.5u/0.2u) at full scale, and the bcs capacitors are 10 % below 2 pF.
 
@@ -15,7 +15,7 @@ needs to.
 Fix
 ---
 PRE pairs of 4u/0.5u, which give exactly the 3.5 kOhm that one slot of precharge allows at ss_cold,
-and RSEL pairs of 0.5u/0.3u. ``droop`` at ff_hot then read 9.2 mV, and 8.8 mV once the nodes were
-brought to their full 2.0 pF (``slope_centering.rst``). In the ``power`` sequence at
-ss_cold a channel came back from full scale to 0.24 mV below VDD by the time its PRE fell. The
-numbers are in ``doc/leakage.rst``.
+and RSEL pairs of 0.5u/0.3u (commit a6d09f1). ``droop`` at ff_hot then read 9.2 mV on the
+schematic. In the ``power`` sequence at ss_cold, run on a scratch copy that also saved the hold
+nodes, a channel came back from full scale to 0.24 mV below VDD by the time its PRE fell. The
+leakage figures are in ``doc/leakage.rst``, the droop of the present design in the README.

@@ -9,7 +9,8 @@ both failed.
 Cause
 -----
 At -40 C on slow devices the mid node of each stacked pair, and other nodes held only by off
-devices, see conductances near 1e-18 S. The default Sparse 1.3 solver returned NaN on that matrix.
+devices, are tied to the rest of the circuit by almost no conductance. The default Sparse 1.3
+solver returned NaN on that matrix.
 
 Fix
 ---

@@ -1,7 +1,7 @@
 Range 2 slope high at 125 C
 ===========================
 
-``whole`` at ff_hot and fs_hot_low counted no channel, because the fitted slope was more than 15 %
+``whole`` at ff_hot and fs_hot_low (schematic, commit a6d09f1) counted no channel, because the fitted slope was more than 15 %
 above design. The bcs capacitors explain 11 % in both ranges, but range 2 was 7 % higher again,
 and the ratio of the two slopes fell from 1.75 at tt to 1.65 at ff_hot.
 
