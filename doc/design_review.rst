@@ -26,13 +26,13 @@ went into the plan or the design, and the bench or run that covers it now.
        pairs sized from the leakage run (PRE at the largest on-resistance one slot of precharge
        allows).
      - ``droop`` (125 C, every corner), ``xtalk`` and the hold-node leakage run in
-       ``doc/leakage.rst``. Met on the schematic at every corner (commit aa291f4): droop 0.93 to 8.81 mV, worst at ff_hot, and crosstalk at most 0.63 mV. The first PRE sizing failed (``doc/failures/droop_pre_pair.rst``).
+       ``doc/leakage.rst``. Met on the schematic at every corner (commit eb9c9fc): droop 0.93 to 8.81 mV, worst at ff_hot, and crosstalk at most 0.63 mV. The first PRE sizing failed (``doc/failures/droop_pre_pair.rst``).
    * - R2
      - A shared integration bus kept the previous channel's level, so a fresh node dropped about
        9 mV when joined to it and the reading depended on the previous event by 0.55 ns in range 2.
      - serious
      - The bus is gone. Every hold node is the drain of its own measure switch.
-     - ``whole`` (scrambled intervals) and ``linearity``. Met on the schematic at every corner: ``whole`` 16 of 16, ``linearity`` at most 0.024 ns in range 1 and 0.122 ns in range 2.
+     - ``whole`` (scrambled intervals) and ``linearity``. Met on the schematic at every corner: ``whole`` 16 of 16, ``linearity`` at most 0.024 ns in range 1 and 0.111 ns in range 2 (commit eb9c9fc).
    * - R3
      - PRE_k rose one slot before the write, so writing eight channels and then reading erased
        channel 0 before its read.
@@ -47,7 +47,7 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - An sg13_hv NMOS cascode inside ``readout`` takes that voltage, and the buffer is turned off
        on the VDDR side.
-     - The device-voltage run in ``doc/device_voltages.rst``. Run at ff_hot: the largest lv voltage is 1.462 V, 0.14 V above VDD, and no lv device comes near the 2.0 V breakdown.
+     - The device-voltage run in ``doc/device_voltages.rst``. Run at ff_hot on commit eb9c9fc: the largest lv voltage is 1.462 V, 0.14 V above VDD, and no lv device comes near the 2.0 V breakdown.
    * - R5
      - A 4 ns RRST left OUT 0.09 V low when RSEL closed, which pushed 6 to 11 mV onto the hold node
        through the follower's gate capacitance. RSEL high while OUT climbed after REN put the node
@@ -56,7 +56,7 @@ went into the plan or the design, and the bench or run that covers it now.
      - RRST lasts 20 ns, REN rises at least 100 ns before the first read, RSEL is never high across
        a REN edge, and the follower's gate capacitance is kept near 30 fF.
      - ``settle`` (both orders and after an over-range window), ``whole``, and
-       ``tests/test_schedule.py`` for the REN rule. Met on the schematic at every corner: ``settle`` 9.7 to 27.0 ns, ``whole`` 16 of 16.
+       ``tests/test_schedule.py`` for the REN rule. Met on the schematic at every corner: ``settle`` 9.7 to 26.9 ns, ``whole`` 16 of 16 (commit eb9c9fc).
    * - R6
      - A 1 mS follower driven through 16 to 33 kOhm of RSEL looked inductive and rang into 2 pF
        with a Q of 1.2 to 1.7.
@@ -67,7 +67,7 @@ went into the plan or the design, and the bench or run that covers it now.
        (``doc/failures/read_reset.rst``), and the RSEL pair, lengthened for leakage, has about
        42 kOhm at ss_cold near full scale. The product is then about twice the plan's bound, and the
        ``settle`` bench is what decides.
-     - ``settle`` at every corner. Met on the schematic at every corner: ``settle`` 9.7 to 27.0 ns. At ss_cold and fs_hot_low, OUT undershoots its final level by 14 to 24 mV on read steps of 250 to 332 mV, and that ringing is gone within the settling time.
+     - ``settle`` at every corner. Met on the schematic at every corner: ``settle`` 9.7 to 26.9 ns (commit eb9c9fc). At ss_cold and fs_hot_low, OUT undershoots its final level by 14 to 25 mV on read steps of 250 to 332 mV, and that ringing is gone within the settling time.
    * - R7
      - A range-1 window without STOP ran to a CLR at 45 ns and discharged 0.54 V.
      - minor

@@ -8,7 +8,7 @@ every node saved, at ff_hot (ff, VDD 1.32 V, VDDR 3.6 V, 125 C), by
 ``signoff sim signoff/ringstore.toml vmax --corner ff_hot`` on the schematic netlists. The script
 ``python3 -m ringstore.devicev`` reads the raw file and lists the devices from the top.
 
-Of the 308 lv devices in the run on commit aa291f4, the largest voltage is 1.462 V, drain to
+Of the 308 lv devices in the run on commit eb9c9fc, the largest voltage is 1.462 V, drain to
 source, on the upper NMOS of each select NAND2 in ``holdarray`` (``xmn_sel*0``, gate on q). The node
 between the two NMOS of that NAND is coupled below VSS, to -0.14 V, on an edge while the lower device
 is off, and it stays there for up to 9 ns in this run while the output sits at VDD. The next are the

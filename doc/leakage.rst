@@ -7,7 +7,7 @@ node A), and the stacked RSEL pair, whose far side is the read bus. The droop ro
 5 us on 2 pF, which is 4 nA in all, and less where the kit's cap_cmim comes out low (bcs).
 
 The table comes from ``benches/leakage.sp``, run with ``signoff sim signoff/ringstore.toml leakage
---corner CORNER`` on the schematic netlists of commit aa291f4. Each current is read at an operating
+--corner CORNER`` on the schematic netlists of commit eb9c9fc. Each current is read at an operating
 point with the hold node pinned through a sense source, near reset (VDD - 0.02 V) and near full
 scale (VDD - 0.31 V). The deck repeats the operating point at 125 C, which gives the sf process hot
 as well. Positive currents charge the node up. "Bus high" is the read bus held at VDD by RRST, "bus
@@ -74,7 +74,7 @@ Currents in nA at 125 C:
      - 0.024
 
 The worst node is at full scale at ff with the bus high, 3.2 nA. The ``droop`` bench at ff_hot
-measured 8.81 mV on the schematic (commit aa291f4), inside the 10 mV row but with little to spare.
+measured 8.81 mV on the schematic (commit eb9c9fc), inside the 10 mV row but with little to spare.
 
 How the sizes were chosen
 -------------------------
