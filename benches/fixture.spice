@@ -1,6 +1,8 @@
 * ringstore testbench fixture
 * supplies; the input drivers have their own so that power counts the IP alone
-vvdd VDD 0 {vdd}
+* vdd_step lifts VDD at vdd_step_at (seconds); only the supply-sensitivity stimulus sets them
+.param vdd_step=0 vdd_step_at=1
+vvdd VDD 0 PWL(0 {vdd} {vdd_step_at} {vdd} {vdd_step_at + 1e-9} {vdd + vdd_step})
 vvddr VDDR 0 {vddr}
 vdrv vdrv 0 {vdd}
 

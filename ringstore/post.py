@@ -62,8 +62,19 @@ def linearity(columns, record):
 
 
 def spread(columns, record):
+    """Spread of the first pass; the second pass reads in the opposite order, and order_mv is the
+    largest change of a channel's reading between the two."""
     gains = readings(columns, record["reads"])
-    return {"gain_spread_pct": measure.spread_pct(gains), "gain_mean_mv": float(np.mean(gains)) * 1e3}
+    first, second = {}, {}
+    for read, gain in zip(record["reads"], gains):
+        (second if read["channel"] in first else first)[read["channel"]] = gain
+    if sorted(first) != list(range(8)) or sorted(second) != list(range(8)):
+        raise measure.MeasurementError("spread needs every channel read once in each pass")
+    first_pass = np.array([first[k] for k in range(8)])
+    second_pass = np.array([second[k] for k in range(8)])
+    return {"gain_spread_pct": measure.spread_pct(first_pass),
+            "gain_mean_mv": float(np.mean(first_pass)) * 1e3,
+            "order_mv": float(np.max(np.abs(first_pass - second_pass))) * 1e3}
 
 
 def droop(columns, record):
@@ -100,6 +111,24 @@ def power(columns, record):
     return {"total_mw": core + read, "vdd_mw": core, "vddr_mw": read}
 
 
+def supply(columns, record):
+    """Change of the reading per volt of VDD step between write and read, in each range."""
+    step_at = record["params"]["vdd_step_at"] / NS
+    step = record["params"]["vdd_step"]
+    values = readings(columns, record["reads"])
+    figures = {}
+    for range_ in (1, 2):
+        before = [v for r, v in zip(record["reads"], values)
+                  if r["write"]["range"] == range_ and r["reset_ns"] < step_at]
+        after = [v for r, v in zip(record["reads"], values)
+                 if r["write"]["range"] == range_ and r["reset_ns"] > step_at]
+        if not before or not after:
+            raise measure.MeasurementError(f"supply needs reads on both sides of the step in range {range_}")
+        figures[f"r{range_}_mv_per_mv"] = (np.mean(after) - np.mean(before)) / step
+        figures[f"r{range_}_ns_per_mv"] = figures[f"r{range_}_mv_per_mv"] / HOLD_SLOPE_MV_NS[range_]
+    return figures
+
+
 HOLD_FARAD = 2.0e-12
 FULL_SCALE_S = {1: 20e-9, 2: 35e-9}
 
@@ -126,7 +155,7 @@ def noise(folder):
 
 
 FIGURES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
-           "xtalk": xtalk, "settle": settle, "power": power, "noise": None}
+           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "noise": None}
 
 
 def main(argv):

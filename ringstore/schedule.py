@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 SLOT_NS = 50.0
-READ_SLOT_NS = 100.0
+READ_SLOT_NS = 110.0
 EDGE_NS = 0.1
 
 # write slot
@@ -16,10 +16,14 @@ PULSE_NS = 2.0
 WSEL_FALL_NS = 47.5
 CLR_AFTER_START_NS = {1: 22.0, 2: 37.0}
 
-# read slot
-RRST_NS = 20.0
-RSEL_RISE_NS = 22.0
-RSEL_FALL_NS = 96.0
+# read slot, on the sequencer's 5 ns grid
+# RRST holds the bus until OUT is within 0.1 mV of its reset level after a full-scale or over-range
+# read (34 ns at fs_hot_low on the schematic); the reset level is sampled one edge after RRST falls
+RRST_NS = 45.0
+RESET_SAMPLE_NS = 50.0
+RSEL_RISE_NS = 55.0
+SIGNAL_SAMPLE_NS = 100.0
+RSEL_FALL_NS = 105.0
 REN_LEAD_NS = 100.0
 
 LINES = (["RANGE", "START", "STOP", "CLR", "RRST", "REN"]
@@ -46,6 +50,7 @@ class Sequence:
         self.writes = []
         self.reads = []
         self.marks = {}
+        self.params = {}
 
     def set(self, line, t, level):
         self.order += 1
@@ -97,8 +102,8 @@ class Sequence:
         self.pulse(f"RSEL{channel}", t + RSEL_RISE_NS, t + RSEL_FALL_NS)
         written = [w for w in self.writes if w["channel"] == channel]
         self.reads.append({"channel": channel, "write": written[-1] if written else None,
-                           "reset_ns": t + RRST_NS - 0.5, "rsel_ns": t + RSEL_RISE_NS,
-                           "sample_ns": t + RSEL_FALL_NS - 0.5})
+                           "reset_ns": t + RESET_SAMPLE_NS, "rsel_ns": t + RSEL_RISE_NS,
+                           "sample_ns": t + SIGNAL_SAMPLE_NS})
         self.now += READ_SLOT_NS
         if precharge_after:
             self.set(f"PRE{channel}", self.now, 1)
@@ -138,10 +143,12 @@ class Sequence:
     def spice(self):
         lines = [self.pwl(line, f"s_{line.lower()}") for line in LINES]
         lines.append(f".param tstop={self.now:.1f}n")
+        lines += [f".param {name}={value:.6g}" for name, value in self.params.items()]
         return "\n".join(lines) + "\n"
 
     def record(self):
-        return {"stop_ns": self.now, "writes": self.writes, "reads": self.reads, "marks": self.marks}
+        return {"stop_ns": self.now, "writes": self.writes, "reads": self.reads, "marks": self.marks,
+                "params": self.params}
 
 
 # intervals written by the benches
@@ -180,14 +187,16 @@ def linearity():
 
 
 def spread():
+    """The eight channels written and read twice, read in opposite orders the second time."""
     seq = Sequence()
     seq.enable_read()
     seq.set_range(1)
-    for channel in range(8):
-        seq.write(channel, SPREAD_NS)
-    seq.wait(SLOT_NS)
-    for channel in range(8):
-        seq.read(channel)
+    for order in (range(8), reversed(range(8))):
+        for channel in range(8):
+            seq.write(channel, SPREAD_NS)
+        seq.wait(SLOT_NS)
+        for channel in order:
+            seq.read(channel)
     return seq
 
 
@@ -264,8 +273,32 @@ def power():
     return seq
 
 
+SUPPLY_STEP_V = 0.01
+SUPPLY_NS = {1: 15.0, 2: 25.0}
+
+
+def supply():
+    """Two channels of each range read with VDD as written, two more after VDD steps up by 10 mV."""
+    seq = Sequence()
+    seq.enable_read()
+    for range_, channels in ((1, (0, 1, 2, 3)), (2, (4, 5, 6, 7))):
+        seq.set_range(range_)
+        for channel in channels:
+            seq.write(channel, SUPPLY_NS[range_])
+    seq.wait(SLOT_NS)
+    for channel in (0, 1, 4, 5):
+        seq.read(channel)
+    seq.mark("vdd_step")
+    seq.params["vdd_step"] = SUPPLY_STEP_V
+    seq.params["vdd_step_at"] = seq.now * 1e-9
+    seq.wait(READ_SLOT_NS)
+    for channel in (2, 3, 6, 7):
+        seq.read(channel)
+    return seq
+
+
 BENCHES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
-           "xtalk": xtalk, "settle": settle, "power": power}
+           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply}
 
 
 def main(folder):

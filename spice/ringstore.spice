@@ -1,4 +1,10 @@
 * ringstore top level
+.include build/isrc.spice
+.include build/steer.spice
+.include build/rsff.spice
+.include build/holdarray.spice
+.include build/readout.spice
+
 .subckt ringstore VDD VSS VDDR IREF RANGE START STOP CLR
 + PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PRE6 PRE7
 + WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7

@@ -67,6 +67,76 @@ def test_linearity_reports_zero_for_a_straight_line_and_a_known_bow():
     assert 0.3 < figures["r2_dev_ns"] < 0.5
 
 
+def spread_columns(record, gain_of):
+    """OUT for the two passes of the spread bench, with gain_of(channel, pass) as each reading."""
+    seen = set()
+
+    def reading(read):
+        second = read["channel"] in seen
+        seen.add(read["channel"])
+        return gain_of(read["channel"], 1 if second else 0)
+
+    times, values = [0.0], [2.2]
+    for read in record["reads"]:
+        value = reading(read)
+        times += [read["reset_ns"] * NS, read["rsel_ns"] * NS + 1 * NS, read["sample_ns"] * NS + 0.2 * NS]
+        values += [2.2, 2.2 - value, 2.2 - value]
+    times.append(record["stop_ns"] * NS)
+    values.append(2.2)
+    return {"time": np.array(times), "v(out)": np.array(values)}
+
+
+def test_spread_is_max_minus_min_over_mean_of_the_first_pass():
+    record = schedule.spread().record()
+    gains = [0.25, 0.25, 0.25, 0.26, 0.25, 0.25, 0.24, 0.25]
+    figures = post.spread(spread_columns(record, lambda k, _: gains[k]), record)
+    assert figures["gain_spread_pct"] == pytest.approx(100 * 0.02 / np.mean(gains), rel=1e-6)
+    assert figures["order_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("channel", [0, 7])
+def test_spread_order_takes_the_largest_change_between_passes(channel):
+    record = schedule.spread().record()
+
+    def gain(k, second):
+        return 0.25 + (0.4e-3 if (k == channel and second) else 0.0) - (0.1e-3 if k == 7 - channel else 0.0)
+
+    figures = post.spread(spread_columns(record, gain), record)
+    assert figures["order_mv"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_spread_refuses_a_record_missing_a_read():
+    record = schedule.spread().record()
+    columns = spread_columns(record, lambda k, _: 0.25)
+    record["reads"] = record["reads"][:-1]
+    with pytest.raises(Exception):
+        post.spread(columns, record)
+
+
+def test_supply_gives_the_reading_change_per_volt_of_step_in_each_range():
+    record = schedule.supply().record()
+    step_at = record["params"]["vdd_step_at"] / NS
+    read_at = {read["channel"]: read["reset_ns"] for read in record["reads"]}
+
+    def reading(write):
+        after = read_at[write["channel"]] > step_at
+        return ideal(write) + ({1: 9.8e-3, 2: 9.6e-3}[write["range"]] if after else 0.0)
+
+    columns = out_waveform(record, reading)
+    figures = post.supply(columns, record)
+    assert figures["r1_mv_per_mv"] == pytest.approx(0.98, rel=1e-6)
+    assert figures["r2_mv_per_mv"] == pytest.approx(0.96, rel=1e-6)
+    assert figures["r1_ns_per_mv"] == pytest.approx(0.98 / 14.0, rel=1e-6)
+
+
+def test_supply_refuses_a_record_without_reads_after_the_step():
+    record = schedule.supply().record()
+    columns = out_waveform(record, ideal)
+    record["params"]["vdd_step_at"] = record["stop_ns"] * NS
+    with pytest.raises(Exception):
+        post.supply(columns, record)
+
+
 def settle_columns(record, taus_ns):
     t = np.linspace(0.0, record["stop_ns"] * NS, 400001)
     v = np.full_like(t, 2.2)
@@ -80,8 +150,8 @@ def settle_columns(record, taus_ns):
 
 def test_settle_takes_the_slowest_read_in_either_order():
     record = schedule.settle().record()
-    slow = 5.0 * np.log(0.2 / 1e-3)
-    taus = [2.0, 5.0, 2.0, 2.0, 2.0]
+    slow = 4.0 * np.log(0.2 / 1e-3)
+    taus = [2.0, 4.0, 2.0, 2.0, 2.0]
     assert post.settle(settle_columns(record, taus), record)["settle_ns"] == pytest.approx(slow, abs=0.1)
     assert post.settle(settle_columns(record, taus[::-1]), record)["settle_ns"] == pytest.approx(slow, abs=0.1)
 

@@ -87,4 +87,4 @@ def test_pwl_has_rising_and_falling_edges():
     seq = schedule.spread()
     text = seq.pwl("START", "s_start")
     assert text.startswith("Vstart s_start 0 PWL(0 0 ")
-    assert text.count("{vdd}") == 2 * 8
+    assert text.count("{vdd}") == 2 * 16

@@ -24,9 +24,6 @@ C {lab_pin.sym} -20 -650 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 -620 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -650 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {unit source, 2 uA} 90 -660 0 0 0.2 0.2 {}
-C {capa.sym} 60 -550 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 60 -580 0 1 {name=l9 sig_type=std_logic lab=s_ref0}
-C {lab_pin.sym} 60 -520 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -800 0 0 {name=MC_REF1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -830 0 1 {name=l11 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 300 -800 0 0 {name=l12 sig_type=std_logic lab=vcas}
@@ -37,9 +34,6 @@ C {lab_pin.sym} 340 -680 0 1 {name=l15 sig_type=std_logic lab=s_ref1}
 C {lab_pin.sym} 300 -650 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 340 -620 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 -650 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {capa.sym} 380 -550 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 380 -580 0 1 {name=l19 sig_type=std_logic lab=s_ref1}
-C {lab_pin.sym} 380 -520 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -800 0 0 {name=MC_REF2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -830 0 1 {name=l21 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 620 -800 0 0 {name=l22 sig_type=std_logic lab=vcas}
@@ -50,9 +44,6 @@ C {lab_pin.sym} 660 -680 0 1 {name=l25 sig_type=std_logic lab=s_ref2}
 C {lab_pin.sym} 620 -650 0 0 {name=l26 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 660 -620 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 -650 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {capa.sym} 700 -550 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 -580 0 1 {name=l29 sig_type=std_logic lab=s_ref2}
-C {lab_pin.sym} 700 -520 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 -800 0 0 {name=MC_REF3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -830 0 1 {name=l31 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 940 -800 0 0 {name=l32 sig_type=std_logic lab=vcas}
@@ -63,9 +54,6 @@ C {lab_pin.sym} 980 -680 0 1 {name=l35 sig_type=std_logic lab=s_ref3}
 C {lab_pin.sym} 940 -650 0 0 {name=l36 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 980 -620 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 -650 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {capa.sym} 1020 -550 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1020 -580 0 1 {name=l39 sig_type=std_logic lab=s_ref3}
-C {lab_pin.sym} 1020 -520 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=MC_REF4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -830 0 1 {name=l41 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1260 -800 0 0 {name=l42 sig_type=std_logic lab=vcas}
@@ -76,9 +64,6 @@ C {lab_pin.sym} 1300 -680 0 1 {name=l45 sig_type=std_logic lab=s_ref4}
 C {lab_pin.sym} 1260 -650 0 0 {name=l46 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1300 -620 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 -650 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {capa.sym} 1340 -550 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1340 -580 0 1 {name=l49 sig_type=std_logic lab=s_ref4}
-C {lab_pin.sym} 1340 -520 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -800 0 0 {name=MC_ON0 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l51 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1580 -800 0 0 {name=l52 sig_type=std_logic lab=vcas}
@@ -91,9 +76,6 @@ C {lab_pin.sym} 1580 -650 0 0 {name=l56 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1620 -620 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {8 units always on} 1690 -660 0 0 0.2 0.2 {}
-C {capa.sym} 1660 -550 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1660 -580 0 1 {name=l59 sig_type=std_logic lab=s_on0}
-C {lab_pin.sym} 1660 -520 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -800 0 0 {name=MC_ON1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -830 0 1 {name=l61 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1900 -800 0 0 {name=l62 sig_type=std_logic lab=vcas}
@@ -104,9 +86,6 @@ C {lab_pin.sym} 1940 -680 0 1 {name=l65 sig_type=std_logic lab=s_on1}
 C {lab_pin.sym} 1900 -650 0 0 {name=l66 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1940 -620 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1940 -650 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {capa.sym} 1980 -550 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1980 -580 0 1 {name=l69 sig_type=std_logic lab=s_on1}
-C {lab_pin.sym} 1980 -520 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -800 0 0 {name=MC_ON2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -830 0 1 {name=l71 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2220 -800 0 0 {name=l72 sig_type=std_logic lab=vcas}
@@ -117,9 +96,6 @@ C {lab_pin.sym} 2260 -680 0 1 {name=l75 sig_type=std_logic lab=s_on2}
 C {lab_pin.sym} 2220 -650 0 0 {name=l76 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2260 -620 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2260 -650 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 2300 -550 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2300 -580 0 1 {name=l79 sig_type=std_logic lab=s_on2}
-C {lab_pin.sym} 2300 -520 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -800 0 0 {name=MC_ON3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -830 0 1 {name=l81 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2540 -800 0 0 {name=l82 sig_type=std_logic lab=vcas}
@@ -130,9 +106,6 @@ C {lab_pin.sym} 2580 -680 0 1 {name=l85 sig_type=std_logic lab=s_on3}
 C {lab_pin.sym} 2540 -650 0 0 {name=l86 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2580 -620 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2580 -650 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {capa.sym} 2620 -550 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2620 -580 0 1 {name=l89 sig_type=std_logic lab=s_on3}
-C {lab_pin.sym} 2620 -520 0 1 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -800 0 0 {name=MC_ON4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -830 0 1 {name=l91 sig_type=std_logic lab=A}
 C {lab_pin.sym} 2860 -800 0 0 {name=l92 sig_type=std_logic lab=vcas}
@@ -143,9 +116,6 @@ C {lab_pin.sym} 2900 -680 0 1 {name=l95 sig_type=std_logic lab=s_on4}
 C {lab_pin.sym} 2860 -650 0 0 {name=l96 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 2900 -620 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2900 -650 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {capa.sym} 2940 -550 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2940 -580 0 1 {name=l99 sig_type=std_logic lab=s_on4}
-C {lab_pin.sym} 2940 -520 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -800 0 0 {name=MC_ON5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -830 0 1 {name=l101 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3180 -800 0 0 {name=l102 sig_type=std_logic lab=vcas}
@@ -156,9 +126,6 @@ C {lab_pin.sym} 3220 -680 0 1 {name=l105 sig_type=std_logic lab=s_on5}
 C {lab_pin.sym} 3180 -650 0 0 {name=l106 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 3220 -620 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 -650 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {capa.sym} 3260 -550 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3260 -580 0 1 {name=l109 sig_type=std_logic lab=s_on5}
-C {lab_pin.sym} 3260 -520 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 -800 0 0 {name=MC_ON6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3540 -830 0 1 {name=l111 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3500 -800 0 0 {name=l112 sig_type=std_logic lab=vcas}
@@ -169,9 +136,6 @@ C {lab_pin.sym} 3540 -680 0 1 {name=l115 sig_type=std_logic lab=s_on6}
 C {lab_pin.sym} 3500 -650 0 0 {name=l116 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 3540 -620 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3540 -650 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 3580 -550 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3580 -580 0 1 {name=l119 sig_type=std_logic lab=s_on6}
-C {lab_pin.sym} 3580 -520 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3840 -800 0 0 {name=MC_ON7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3860 -830 0 1 {name=l121 sig_type=std_logic lab=A}
 C {lab_pin.sym} 3820 -800 0 0 {name=l122 sig_type=std_logic lab=vcas}
@@ -182,9 +146,6 @@ C {lab_pin.sym} 3860 -680 0 1 {name=l125 sig_type=std_logic lab=s_on7}
 C {lab_pin.sym} 3820 -650 0 0 {name=l126 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 3860 -620 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3860 -650 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {capa.sym} 3900 -550 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3900 -580 0 1 {name=l129 sig_type=std_logic lab=s_on7}
-C {lab_pin.sym} 3900 -520 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4160 -800 0 0 {name=MC_LEG0 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4180 -830 0 1 {name=l131 sig_type=std_logic lab=A}
 C {lab_pin.sym} 4140 -800 0 0 {name=l132 sig_type=std_logic lab=vcas_leg}
@@ -197,9 +158,6 @@ C {lab_pin.sym} 4140 -650 0 0 {name=l136 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 4180 -620 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 -650 0 1 {name=l138 sig_type=std_logic lab=VSS}
 T {6-unit range leg} 4250 -660 0 0 0.2 0.2 {}
-C {capa.sym} 4220 -550 0 0 {name=Cw14 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4220 -580 0 1 {name=l139 sig_type=std_logic lab=s_leg0}
-C {lab_pin.sym} 4220 -520 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4480 -800 0 0 {name=MC_LEG1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4500 -830 0 1 {name=l141 sig_type=std_logic lab=A}
 C {lab_pin.sym} 4460 -800 0 0 {name=l142 sig_type=std_logic lab=vcas_leg}
@@ -210,9 +168,6 @@ C {lab_pin.sym} 4500 -680 0 1 {name=l145 sig_type=std_logic lab=s_leg1}
 C {lab_pin.sym} 4460 -650 0 0 {name=l146 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 4500 -620 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4500 -650 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {capa.sym} 4540 -550 0 0 {name=Cw15 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4540 -580 0 1 {name=l149 sig_type=std_logic lab=s_leg1}
-C {lab_pin.sym} 4540 -520 0 1 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -800 0 0 {name=MC_LEG2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4820 -830 0 1 {name=l151 sig_type=std_logic lab=A}
 C {lab_pin.sym} 4780 -800 0 0 {name=l152 sig_type=std_logic lab=vcas_leg}
@@ -223,9 +178,6 @@ C {lab_pin.sym} 4820 -680 0 1 {name=l155 sig_type=std_logic lab=s_leg2}
 C {lab_pin.sym} 4780 -650 0 0 {name=l156 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 4820 -620 0 1 {name=l157 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 -650 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {capa.sym} 4860 -550 0 0 {name=Cw16 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 4860 -580 0 1 {name=l159 sig_type=std_logic lab=s_leg2}
-C {lab_pin.sym} 4860 -520 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5120 -800 0 0 {name=MC_LEG3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5140 -830 0 1 {name=l161 sig_type=std_logic lab=A}
 C {lab_pin.sym} 5100 -800 0 0 {name=l162 sig_type=std_logic lab=vcas_leg}
@@ -236,9 +188,6 @@ C {lab_pin.sym} 5140 -680 0 1 {name=l165 sig_type=std_logic lab=s_leg3}
 C {lab_pin.sym} 5100 -650 0 0 {name=l166 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 5140 -620 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5140 -650 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 5180 -550 0 0 {name=Cw17 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 5180 -580 0 1 {name=l169 sig_type=std_logic lab=s_leg3}
-C {lab_pin.sym} 5180 -520 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5440 -800 0 0 {name=MC_LEG4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5460 -830 0 1 {name=l171 sig_type=std_logic lab=A}
 C {lab_pin.sym} 5420 -800 0 0 {name=l172 sig_type=std_logic lab=vcas_leg}
@@ -249,9 +198,6 @@ C {lab_pin.sym} 5460 -680 0 1 {name=l175 sig_type=std_logic lab=s_leg4}
 C {lab_pin.sym} 5420 -650 0 0 {name=l176 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 5460 -620 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5460 -650 0 1 {name=l178 sig_type=std_logic lab=VSS}
-C {capa.sym} 5500 -550 0 0 {name=Cw18 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 5500 -580 0 1 {name=l179 sig_type=std_logic lab=s_leg4}
-C {lab_pin.sym} 5500 -520 0 1 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5760 -800 0 0 {name=MC_LEG5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5780 -830 0 1 {name=l181 sig_type=std_logic lab=A}
 C {lab_pin.sym} 5740 -800 0 0 {name=l182 sig_type=std_logic lab=vcas_leg}
@@ -262,9 +208,6 @@ C {lab_pin.sym} 5780 -680 0 1 {name=l185 sig_type=std_logic lab=s_leg5}
 C {lab_pin.sym} 5740 -650 0 0 {name=l186 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 5780 -620 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5780 -650 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {capa.sym} 5820 -550 0 0 {name=Cw19 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 5820 -580 0 1 {name=l189 sig_type=std_logic lab=s_leg5}
-C {lab_pin.sym} 5820 -520 0 1 {name=l190 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MS_BUF0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l191 sig_type=std_logic lab=IBUF}
 C {lab_pin.sym} -20 -300 0 0 {name=l192 sig_type=std_logic lab=IREF}
@@ -315,18 +258,6 @@ C {lab_pin.sym} 2980 -300 0 0 {name=l224 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 3020 -270 0 1 {name=l225 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 -300 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {W/L 1/16 of source, vcas diode} 3090 -310 0 0 0.2 0.2 {}
-C {capa.sym} 3400 -300 0 0 {name=Cw20 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3400 -330 0 1 {name=l227 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 3400 -270 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {capa.sym} 3520 -300 0 0 {name=Cw21 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3520 -330 0 1 {name=l229 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 3520 -270 0 1 {name=l230 sig_type=std_logic lab=VSS}
-C {capa.sym} 3640 -300 0 0 {name=Cw22 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3640 -330 0 1 {name=l231 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} 3640 -270 0 1 {name=l232 sig_type=std_logic lab=VSS}
-C {capa.sym} 3760 -300 0 0 {name=Cw23 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3760 -330 0 1 {name=l233 sig_type=std_logic lab=IBUF}
-C {lab_pin.sym} 3760 -270 0 1 {name=l234 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_RANGE_IN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l235 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l236 sig_type=std_logic lab=RANGE}
@@ -366,15 +297,6 @@ C {lab_pin.sym} 1580 0 0 0 {name=l260 sig_type=std_logic lab=di_range}
 C {lab_pin.sym} 1620 30 0 1 {name=l261 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l262 sig_type=std_logic lab=VSS}
 T {leg off in range 2} 1690 -10 0 0 0.2 0.2 {}
-C {capa.sym} 2000 0 0 0 {name=Cw24 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2000 -30 0 1 {name=l263 sig_type=std_logic lab=di_range_n}
-C {lab_pin.sym} 2000 30 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {capa.sym} 2120 0 0 0 {name=Cw25 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2120 -30 0 1 {name=l265 sig_type=std_logic lab=di_range}
-C {lab_pin.sym} 2120 30 0 1 {name=l266 sig_type=std_logic lab=VSS}
-C {capa.sym} 2240 0 0 0 {name=Cw26 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -30 0 1 {name=l267 sig_type=std_logic lab=vcas_leg}
-C {lab_pin.sym} 2240 30 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 300 0 0 {name=MP_LEG_LIFT0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {range 2: leg sources fed from VDD, cascode at -1 V V_GS, so it leaks nothing into A} 2690 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2620 270 0 1 {name=l269 sig_type=std_logic lab=VDD}

@@ -1,0 +1,300 @@
+# holdarray: per-channel select, driver and precharge slices under a common-centroid MIM array
+import os
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("holdarray")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "m1": (8, 0), "via1": (19, 0),
+          "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+          "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "psd": (14, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+
+def box(name, x0, y0, x1, y1):
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(LAYERS[name][0], 25)).insert(pya.DText(text, x, y))
+
+
+def via(lower, upper, x, y):
+    """Single-cut via stack between two of Metal1..Metal5, centred on (x, y)."""
+    for below, above in zip(METALS[METALS.index(lower):], METALS[METALS.index(lower) + 1:METALS.index(upper) + 1]):
+        box("via" + below[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for metal in (below, above):
+            half = 0.145 if metal == "m1" else 0.2
+            box(metal, x - half, y - half, x + half, y + half)
+
+
+cells = {}
+
+
+def device(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in cells:
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"PCell {kind} not found; run with KLAYOUT_PATH set to the kit's klayout folder")
+        cells[key] = cell
+    return cells[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+
+def nmos(w, ng=1):
+    return device("nmos", model="sg13_lv_nmos", w=f"{w}u", l="0.13u", ng=str(ng))
+
+
+def pmos(w, ng=1, length=0.13):
+    return device("pmos", model="sg13_lv_pmos", w=f"{w}u", l=f"{length}u", ng=str(ng))
+
+
+# slice rows, relative to the slice's VSS tap
+Y_N, Y_P, Y_NTAP = 1.8, 5.6, 8.8
+Y_GATE, Y_BAR, Y_STACK = 3.9, 5.175, 1.375
+
+
+def gate_pad(x, y=Y_GATE):
+    """Poly contact left of a gate finger at x (PCell origin); returns the pad centre."""
+    box("poly", x + 0.10, y - 0.15, x + 0.47, y + 0.15)
+    box("cont", x + 0.17, y - 0.08, x + 0.33, y + 0.08)
+    box("m1", x + 0.10, y - 0.15, x + 0.40, y + 0.15)
+    return x + 0.25, y
+
+
+def column(x, y0, wn, wp, ng_n=1, ng_p=1):
+    """N device below P device with their gates joined in poly."""
+    place(nmos(wn, ng_n), x, y0 + Y_N)
+    place(pmos(wp, ng_p), x, y0 + Y_P)
+    right = 0.47 + 0.51 * (max(ng_n, ng_p) - 1)
+    box("poly", x + 0.34, y0 + Y_N + wn / ng_n + 0.18 * (ng_n > 1), x + right, y0 + Y_P - 0.18 * (ng_p > 1))
+    return gate_pad(x, y0 + Y_GATE)
+
+
+def to_vss(x, y0, wn):
+    box("m1", x, y0 + 0.5, x + 0.16, y0 + Y_N + wn / 2)
+
+
+def to_vdd(x, y0, wp):
+    box("m1", x, y0 + Y_P + wp / 2, x + 0.16, y0 + Y_NTAP + 0.5)
+
+
+def output(x, y0, wn):
+    box("m1", x + 0.58, y0 + Y_N + wn / 2, x + 0.74, y0 + Y_P + 0.2)
+
+
+def jog(x0, x1, y):
+    box("m1", x0, y - 0.13, x1, y + 0.13)
+
+
+def inverter(x, y0, wn, wp):
+    pad = column(x, y0, wn, wp)
+    to_vss(x + 0.07, y0, wn)
+    to_vdd(x + 0.07, y0, wp)
+    output(x, y0, wn)
+    return pad
+
+
+def nand(x, y0, tie=None):
+    """NAND2 as two columns: B (second input, at x) and A (Q or QB, on top of the N stack)."""
+    xa = x + 1.4
+    pad_b = column(x, y0, 1.5, 1.0)
+    pad_a = column(xa, y0, 1.5, 1.0)
+    to_vss(x + 0.07, y0, 1.5)
+    to_vdd(x + 0.07, y0, 1.0)
+    to_vdd(xa + 0.07, y0, 1.0)
+    output(xa, y0, 1.5)
+    box("m1", x + 0.58, y0 + Y_STACK - 0.125, x + 0.74, y0 + Y_N + 0.75)
+    box("m1", xa + 0.07, y0 + Y_STACK - 0.125, xa + 0.23, y0 + Y_N + 0.75)
+    box("m1", x + 0.58, y0 + Y_STACK - 0.125, xa + 0.23, y0 + Y_STACK + 0.125)
+    box("m1", x + 0.58, y0 + Y_BAR - 0.125, x + 0.74, y0 + Y_P + 0.5)
+    box("m1", x + 0.58, y0 + Y_BAR - 0.125, xa + 0.74, y0 + Y_BAR + 0.125)
+    if tie == "VSS":
+        box("m1", x + 0.07, y0 + Y_N + 1.4, x + 0.30, y0 + Y_GATE)
+    elif tie == "VDD":
+        box("m1", x + 0.07, y0 + Y_GATE, x + 0.30, y0 + Y_P + 0.1)
+    return pad_b, pad_a
+
+
+def driver(x, y0):
+    pad = column(x, y0, 2.5, 4.5, ng_n=2, ng_p=3)
+    for finger in (0.07, 1.09):
+        to_vss(x + finger, y0, 1.25)
+        to_vdd(x + finger, y0, 1.5)
+    output(x, y0, 1.25)
+    box("m1", x + 1.60, y0 + Y_BAR - 0.125, x + 1.76, y0 + Y_P + 0.5)
+    box("m1", x + 0.58, y0 + Y_BAR - 0.125, x + 1.76, y0 + Y_BAR + 0.125)
+    return pad, (x + 0.66, y0 + 4.5)
+
+
+def precharge(x, y0):
+    """Stacked PRE pair: top (x) from VDD to pre_mid, bottom (x + 2.66) from pre_mid to H."""
+    xb = x + 2.66
+    place(pmos(4, 2, 0.5), x, y0 + Y_P)
+    place(pmos(4, 2, 0.5), xb, y0 + Y_P)
+    box("poly", x - 0.1, y0 + Y_BAR - 0.16, xb + 1.72, y0 + Y_P - 0.18)
+    box("cont", x + 0.0, y0 + Y_BAR - 0.08, x + 0.16, y0 + Y_BAR + 0.08)
+    box("m1", x - 0.05, y0 + Y_BAR - 0.13, x + 0.21, y0 + Y_BAR + 0.13)
+    for finger in (0.07, 1.83):
+        to_vdd(x + finger, y0, 2.0)
+        box("m1", xb + finger, y0 + Y_P + 1.0, xb + finger + 0.16, y0 + Y_P + 2.55)
+    box("m1", xb + 0.07, y0 + Y_P + 2.3, xb + 1.99, y0 + Y_P + 2.55)
+    via("m1", "m2", x + 1.03, y0 + Y_P + 0.4)
+    via("m1", "m2", xb + 0.15, y0 + Y_P + 0.4)
+    box("m2", x + 1.03, y0 + Y_P + 0.25, xb + 0.15, y0 + Y_P + 0.55)
+    via("m1", "m4", xb + 1.03, y0 + Y_P + 1.0)
+    return (x + 0.08, y0 + Y_BAR), (xb + 1.03, y0 + Y_P + 1.0)
+
+
+def draw_slice(x, y0, kind, k=0):
+    """A slice: "channel" k, "dump" (its NAND and driver, with QB and the select input high) or "loads" (QB dummies)."""
+    if kind == "loads":
+        return [("QB", nand(x + n * 2.8, y0, tie="VSS")[1]) for n in range(7)], None
+    pins, hold = [], None
+    if kind == "channel":
+        pre_in = inverter(x, y0, 0.5, 0.75)
+        bar, hold = precharge(x + 1.5, y0)
+        jog(x + 0.58, bar[0] + 0.1, bar[1])
+        wsel_in = inverter(x + 7.0, y0, 0.5, 0.75)
+        wsel_buf = inverter(x + 8.4, y0, 0.5, 0.75)
+        jog(x + 7.58, wsel_buf[0] + 0.1, wsel_buf[1])
+        pins += [(f"PRE{k}", pre_in), (f"WSEL{k}", wsel_in)]
+    pad_b, pad_a = nand(x + 9.8, y0, tie=None if kind == "channel" else "VDD")
+    if kind == "channel":
+        jog(x + 8.98, pad_b[0] + 0.1, pad_b[1])
+    gate, out = driver(x + 12.6, y0)
+    jog(x + 11.78, gate[0] + 0.1, gate[1])
+    pins += [("Q", pad_a), (f"G{k}", out)] if kind == "channel" else [("QB", pad_a), ("GD", out)]
+    return pins, hold
+
+
+# capacitor array: 2 x 16 units, columns k and 15 - k hold channel k, ringed by dummies
+MIM, PX, PY = 18.2, 22.6, 21.8
+COLUMNS, ROWS = 18, 4
+# one slice under each column, its hold tap midway between two column taps
+SLICE_Y, SLICE_PITCH, SLICE_X = 17.3, PX, 18.7
+BUS_Y, BUS_PITCH, BUS_HALF = 29.5, 1.4, 0.2
+AX, AY = 3.5, BUS_Y + 16 * BUS_PITCH + 5.0
+WIDTH = AX + COLUMNS * PX + 5.0
+unit = device("cmim", model="cap_cmim", w=f"{MIM}u", l=f"{MIM}u")
+
+
+def channel_of(column_index):
+    c = column_index - 1
+    return c if c < 8 else 15 - c
+
+
+def tie_dummy(x, y, side):
+    """Short a dummy's top plate to its own bottom plate through a tab on the ring's outer side."""
+    cx, cy = x + MIM / 2, y + MIM / 2
+    dx, dy = {"bottom": (0, -1), "top": (0, 1), "left": (-1, 0), "right": (1, 0)}[side]
+    ex, ey = cx + dx * (MIM / 2 + 2.0), cy + dy * (MIM / 2 + 2.0)
+    if dx:
+        box("m5", cx, ey - 1.0, ex + dx * 0.6, ey + 1.0)
+        box("tm1", cx, ey - 1.0, ex + dx * 1.0, ey + 1.0)
+    else:
+        box("m5", ex - 1.0, cy, ex + 1.0, ey + dy * 0.6)
+        box("tm1", ex - 1.0, cy, ex + 1.0, ey + dy * 1.0)
+    box("topvia1", ex - 0.21, ey - 0.21, ex + 0.21, ey + 0.21)
+
+
+taps = []
+for j in range(COLUMNS):
+    for i in range(ROWS):
+        x, y = AX + j * PX, AY + i * PY
+        place(unit, x, y)
+        dummy = j in (0, COLUMNS - 1) or i in (0, ROWS - 1)
+        if dummy:
+            tie_dummy(x, y, "bottom" if i == 0 else "top" if i == ROWS - 1 else "left" if j == 0 else "right")
+        # bottom plates joined across the gaps
+        if j < COLUMNS - 1:
+            box("m5", x + MIM, y + 8.1, x + PX, y + 10.1)
+        if i < ROWS - 1:
+            for sx in (2.0, 14.2):
+                box("m5", x + sx, y + MIM, x + sx + 2.0, y + PY)
+    x, cx = AX + j * PX, AX + j * PX + MIM / 2
+    if j < COLUMNS - 1:
+        # TM1 ground strip between columns, so every top plate sees VSS at its sides
+        gx = x + MIM + (PX - MIM) / 2
+        box("tm1", gx - 0.82, AY, gx + 0.82, AY + (ROWS - 1) * PY + MIM)
+        for i in range(ROWS):
+            box("topvia1", gx - 0.21, AY + i * PY + 8.89, gx + 0.21, AY + i * PY + 9.31)
+    if 0 < j < COLUMNS - 1:
+        # active column: bridge the two units, step down to Metal4 below the lower one.
+        # Column taps reach the lowest bus and slice taps the highest, whatever their own bus,
+        # so every hold net carries the same Metal4 over the same ground plane.
+        y1 = AY + PY
+        box("tm1", cx - 1.0, y1 + MIM - 0.5, cx + 1.0, y1 + PY + 0.5)
+        box("tm1", cx - 1.0, y1 - 2.14, cx + 1.0, y1 + 0.5)
+        box("topvia1", cx - 0.21, y1 - 1.72, cx + 0.21, y1 - 1.30)
+        box("m5", cx - 0.5, y1 - 1.82, cx + 0.5, y1 - 1.2)
+        box("via4", cx - 0.095, y1 - 1.605, cx + 0.095, y1 - 1.415)
+        box("m4", cx - 0.25, y1 - 1.3, cx + 0.25, BUS_Y - BUS_HALF)
+        taps.append((channel_of(j), cx))
+
+# slices along the bottom edge of the array: eight channels, the dump side, the QB loads
+ports = []
+for k, kind in enumerate(["channel"] * 8 + ["dump", "loads"]):
+    pins, hold = draw_slice(SLICE_X + k * SLICE_PITCH, SLICE_Y, kind, k)
+    ports += pins
+    if hold:
+        taps.append((k, hold[0]))
+        box("m4", hold[0] - 0.25, hold[1], hold[0] + 0.25, BUS_Y + 16 * BUS_PITCH + BUS_HALF)
+
+# supply rails and n-well
+place(device("ptap1", w=f"{WIDTH}u", l="1u"), 0, SLICE_Y)
+place(device("ntap1", w=f"{WIDTH}u", l="1u"), 0, SLICE_Y + Y_NTAP)
+box("nwell", 0, SLICE_Y + Y_P - 0.31, WIDTH, SLICE_Y + Y_NTAP + 1.24)
+box("psd", 0, SLICE_Y + Y_P - 0.3, WIDTH, SLICE_Y + Y_P + 2.3)
+label("m1", "VSS", 1.0, SLICE_Y + 0.5)
+label("m1", "VDD", 1.0, SLICE_Y + Y_NTAP + 0.5)
+
+# hold buses on Metal2: H k between VSS shields, all of them the full width
+# A VSS Metal3 plane covers the stack, so no Metal4 tap sees another channel's bus.
+# It opens only where a tap drops through Via3 and Via2 to its own bus.
+plane = pya.Region(pya.DBox(0, BUS_Y - 1.0, WIDTH - 1.0, BUS_Y + 16 * BUS_PITCH + 1.0).to_itype(layout.dbu))
+for line in range(17):
+    y = BUS_Y + line * BUS_PITCH
+    if line % 2:
+        k = line // 2
+        box("m2", 0, y - BUS_HALF, AX + COLUMNS * PX - 1.0, y + BUS_HALF)
+        label("m2", f"H{k}", 0.2, y)
+        for channel, tx in taps:
+            if channel == k:
+                via("m2", "m4", tx, y)
+                plane -= pya.Region(pya.DBox(tx - 0.6, y - 0.6, tx + 0.6, y + 0.6).to_itype(layout.dbu))
+    else:
+        box("m2", 0, y - BUS_HALF, WIDTH - 1.0, y + BUS_HALF)
+        for n in range(int(WIDTH / 10.0)):
+            box("via2", 5.0 + 10.0 * n - 0.095, y - 0.095, 5.0 + 10.0 * n + 0.095, y + 0.095)
+        via("m3", "m5", WIDTH - 2.0, y)
+top.shapes(layout.layer(*LAYERS["m3"])).insert(plane)
+
+# VSS spine at the right: rail, plane and bottom plates
+spine = WIDTH - 2.0
+box("m5", spine - 0.5, SLICE_Y + 0.2, spine + 0.5, AY + 8.1 + 2.0)
+box("m5", AX + (COLUMNS - 1) * PX + MIM, AY + 8.1, spine + 0.5, AY + 10.1)
+via("m1", "m5", spine, SLICE_Y + 0.5)
+
+# signal tracks below the slices: G to the left edge, inputs to the right edge
+names = [f"G{k}" for k in range(8)] + ["GD", "Q", "QB"] + [f"WSEL{k}" for k in range(8)] + [f"PRE{k}" for k in range(8)]
+for t, name in enumerate(names):
+    y = SLICE_Y - 1.0 - t * 0.6
+    xs = [p[0] for n, p in ports if n == name]
+    left = name.startswith("G")
+    x0, x1 = (0, max(xs) + 0.2) if left else (min(xs) - 0.2, WIDTH)
+    box("m2", x0, y - 0.15, x1, y + 0.15)
+    label("m2", name, 0.1 if left else WIDTH - 0.1, y)
+    for px, py in (p for n, p in ports if n == name):
+        via("m1", "m3", px, py)
+        box("m3", px - 0.15, y - 0.15, px + 0.15, py)
+        box("via2", px - 0.095, y - 0.095, px + 0.095, y + 0.095)
+
+os.makedirs(os.path.join("build", "gds"), exist_ok=True)
+layout.write(os.path.join("build", "gds", "holdarray.gds"))
