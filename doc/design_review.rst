@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who saw only the requirements and the
 plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst
 corner, the control sequences, the CPU time of the longest run) and reported faults they could
-show. A second reading of the plan added cases C1 and C2. The table keeps each finding, the fix that
+show. A second reading of the plan added cases C1 and C2, and the review of the first landing
+added D1 to D5. The table keeps each finding, the fix that
 went into the plan or the design, and the bench or run that covers it now.
 
 .. list-table::
@@ -92,8 +93,10 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - Once ``isrc``, ``steer`` and ``holdarray`` are drawn, the linearity, spread and model benches
        simulate the top level with those blocks taken from their extracted netlists.
-     - Still open: the layout is not drawn, so those rows are judged on schematics and the
-       ``layout`` row of ``signoff/pending`` says so.
+     - Closed. ``signoff/ringstore.toml`` takes ``isrc``, ``steer`` and ``holdarray`` from their
+       extracted layouts, and ``signoff run`` on commit 9c10969 met both linearity rows at every
+       corner (at most 0.027 ns in range 1 and 0.061 ns in range 2) and the spread row in all ten
+       samples (0.22 to 0.59 %).
    * - C2
      - The sequencer has no defined clock, so timing could close at a period that cannot place the
        control edges (with 10 ns, CLR in range 2 lands at START + 32 or + 42 ns).
@@ -101,3 +104,41 @@ went into the plan or the design, and the bench or run that covers it now.
      - The sequencer runs on a 5 ns clock locked to START, every control change is given as a clock
        edge, and the flow is constrained to that period with output delays.
      - Not built yet. The rule stands in the ``sequencer`` row of ``signoff/pending``.
+   * - D1
+     - OUT at the end of a 20 ns RRST was 0.6 mV lower after a read than after idle, so in every
+       ``spread`` sample the channel read first read 0.6 to 1.2 mV high.
+     - serious
+     - RRST lasts 45 ns, the reset level is sampled 5 ns after RRST falls and RSEL rises 5 ns
+       later, and the read slot is 110 ns. Removing the coupling between hold nodes in the drawn
+       holdarray took the rest of the order effect (``doc/failures/read_order.rst``).
+     - ``spread`` reads every channel in both orders; row ``read_order`` (at most 0.1 mV).
+       Reset readings now agree within 0.012 mV, but ``read_order`` is 0.17 to 0.21 mV on
+       commit 9c10969 because a held node drifts by about 0.1 mV per microsecond at tt. Unmet
+       after three recorded attempts and listed in ``signoff/pending``.
+   * - D2
+     - A fresh machine whose python3 is the system one refuses ``pip install``, so both README
+       commands stopped at the first step.
+     - serious
+     - The Makefile makes its own virtual environment in ``build/venv`` and runs every Python step
+       from it, and ``.ci/run`` installs python3-venv where it is missing.
+     - ``.ci/run`` from a clean clone under ``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=``.
+   * - D3
+     - Droop at ff_hot was 8.81 mV against 10 mV on the schematic, and drawn diffusion on the hold
+       nodes adds junction leakage at 125 C.
+     - serious
+     - No change was needed. With the core extracted, droop at ff_hot is 8.26 mV.
+     - ``droop`` at 125 C at every corner on the extracted core: 0.88 to 8.26 mV (commit 9c10969).
+   * - D4
+     - The follower runs at about twice the plan's gm R_RSEL C_gs bound and undershoots 14 to
+       25 mV at ss_cold and fs_hot_low.
+     - minor
+     - ``settle`` decides, on the extracted core.
+     - ``settle`` at every corner: 9.4 to 25.6 ns, worst at fs_hot_low (commit 9c10969).
+   * - D5
+     - A 10 mV VDD step between the writes and the reads raised every reading by 9.8 mV, because
+       the precharge and the read reset are both VDD taken microseconds apart.
+     - minor
+     - VDD must be a quiet analog supply (README). A precharge and bus reset from one filtered
+       reference is left for later work.
+     - ``supply`` bench, recorded in ``doc/supply.rst``: 0.93 to 0.99 mV per mV, which is 0.07 ns
+       per mV in range 1 and 0.12 ns per mV in range 2 (commit 9c10969).

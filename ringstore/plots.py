@@ -49,7 +49,7 @@ def transfer(output):
     bottom.set_xlabel("START to STOP (ns)")
     bottom.set_ylabel("deviation (ps)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Transfer at tt, schematic (linearity bench)")
+    figure.suptitle("Transfer at tt, core extracted (linearity bench)")
     figure.tight_layout()
     figure.savefig(output / "transfer_tt.png", dpi=90, metadata=STAMP)
 
@@ -63,7 +63,7 @@ def readout(output):
         axis.axvline(read["sample_ns"], color="0.8", linewidth=0.5)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("OUT (V)")
-    axis.set_title("whole at tt, schematic: OUT over the reads of both ranges")
+    axis.set_title("whole at tt, core extracted: OUT over the reads of both ranges")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output / "whole_out_tt.png", dpi=90, metadata=STAMP)
