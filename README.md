@@ -6,7 +6,7 @@ saturated differential switch pair, a dump switch against eight per-channel meas
 common node. An edge-triggered RS flip-flop with overlapping outputs drives the pair, so the selected
 precharged cap_cmim hold capacitor is discharged for exactly the START-to-STOP interval. A multiplexer
 and an sg13_hv PMOS source follower read the eight capacitors into a 2 pF pad load. Range 1 covers
-5 to 20 ns and range 2 covers 5 to 35 ns, both with about 0.29 V of discharge at full scale.
+5 to 20 ns and range 2 covers 5 to 35 ns, both designed for 0.28 V of discharge at full scale.
 
 ```
  IREF 10 uA   RANGE                      START STOP CLR
