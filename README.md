@@ -97,14 +97,15 @@ three pass (`signoff run signoff/BLOCK.toml` on commit 9c10969).
 
 | block | size (um) | area (um2) | devices | matching | own row, worst of three corners |
 |---|---|---|---|---|---|
-| `isrc` | 90.2 x 26.5 | 2393 | 60 | 25 source units and their cascodes in one common-centroid row, dummies at the ends | range 2 deviation 0.065 ns (0.35 ns) |
+| `isrc` | 90.2 x 26.5 | 2393 | 60 | 25 source units and their cascodes in one common-centroid row, dummies at the ends | range 2 deviation 0.066 ns (0.35 ns) |
 | `steer` | 23.1 x 10.6 | 244 | 9 | nine identical switches in one row, dump in the middle, dummies at the ends, node A star-wired with equal 7.8 um branches | crosstalk 0.60 mV (2 mV) |
 | `holdarray` | 415.8 x 143.0 | 59436 | 146 MOS, 32 cap_cmim | 32 units in two rows of 16, columns k and 15 - k per channel, a ring of 40 dummy units, one slice per column | crosstalk 0.59 mV (2 mV) |
 
 The core's blocks add up to 62,073 um2. The hold nodes carry 116.11 to 116.27 fF of extracted
 wiring inside `holdarray` (0.15 fF apart) and 1.62 to 1.66 fF inside `steer`, summed over every
-extracted capacitor on each net by `python -m ringstore.netcap`. No hold node is coupled to
-another: the hold buses run on Metal2 under a VSS plane on Metal3
+extracted capacitor on each net by `python -m ringstore.netcap` in the netlists that
+`signoff extract signoff/BLOCK.toml BLOCK` writes for commit 9c10969. No hold node is coupled to
+another, because the hold buses run on Metal2 under a VSS plane on Metal3
 (`doc/failures/holdarray_hold_taps.rst`). Node A carries 27.6 fF in `isrc` and 10.6 fF in `steer`.
 
 ![The drawn core: isrc, steer and holdarray](doc/layout_core.png)
