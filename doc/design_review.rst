@@ -54,10 +54,11 @@ went into the plan or the design, and the bench or run that covers it now.
        through the follower's gate capacitance. RSEL high while OUT climbed after REN put the node
        about 0.3 V above VDD.
      - serious
-     - RRST lasts 20 ns, REN rises at least 100 ns before the first read, RSEL is never high across
-       a REN edge, and the follower's gate capacitance is kept near 30 fF.
+     - RRST lasts 45 ns (the plan's 20 ns, lengthened for D1), REN rises at least 100 ns before the
+       first read, RSEL is never high across a REN edge, and the follower's gate capacitance is
+       kept near 30 fF.
      - ``settle`` (both orders and after an over-range window), ``whole``, and
-       ``tests/test_schedule.py`` for the REN rule. Met on the schematic at every corner: ``settle`` 9.7 to 26.9 ns, ``whole`` 16 of 16 (commit eb9c9fc).
+       ``tests/test_schedule.py`` for the REN rule. Met at every corner with the core extracted: ``settle`` 9.4 to 25.6 ns, ``whole`` 16 of 16 (commit 9c10969).
    * - R6
      - A 1 mS follower driven through 16 to 33 kOhm of RSEL looked inductive and rang into 2 pF
        with a Q of 1.2 to 1.7.
