@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst
 corner, the control sequences, the CPU time of the longest run) and reported faults they could
 show. A second reading of the plan added cases C1 and C2, and the review of the first landing
-added D1 to D5. The table keeps each finding, the fix that
+added D1 to D5. E1 was found in the waveforms of the extracted runs. The table keeps each finding, the fix that
 went into the plan or the design, and the bench or run that covers it now.
 
 .. list-table::
@@ -143,3 +143,14 @@ went into the plan or the design, and the bench or run that covers it now.
        reference is left for later work.
      - ``supply`` bench, recorded in ``doc/supply.rst``: 0.93 to 0.99 mV per mV, which is 0.07 ns
        per mV in range 1 and 0.12 ns per mV in range 2 (commit 9c10969).
+   * - E1
+     - After RRST falls the read bus floats, and the RRST switch's turn-off kick, bootstrapped by
+       the follower's gate-source capacitance, makes OUT climb at 2.3 to 2.9 mV/ns for more than
+       10 ns. The reset level, sampled 5 ns after RRST falls, lies 14 to 18 mV up that ramp
+       (``settle`` at tt and fs_hot_low, commit 8948a63, read of channel 2), so 0.1 ns of strobe
+       timing error moves a reading by about 0.3 mV.
+     - minor
+     - None yet. The readings of one corner agree within 0.012 mV because the ramp repeats, and no
+       row fails. The sequencer will place SAMPLE_RESET, and the fix (sampling the reset level
+       before RRST falls, or a bus that does not float between RRST and RSEL) goes with it.
+     - ``settle`` and ``spread`` waveforms. Open.

@@ -288,7 +288,6 @@ def supply():
     seq.wait(SLOT_NS)
     for channel in (0, 1, 4, 5):
         seq.read(channel)
-    seq.mark("vdd_step")
     seq.params["vdd_step"] = SUPPLY_STEP_V
     seq.params["vdd_step_at"] = seq.now * 1e-9
     seq.wait(READ_SLOT_NS)
