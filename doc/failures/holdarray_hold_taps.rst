@@ -15,8 +15,9 @@ of other channels and ran beside them through the whole bus stack. The total cam
 Fix
 ---
 One slice sits under each column, at the column pitch, so that every precharge tap lies midway
-between two column taps. The bus lines are 0.4 um wide at a 1.4 um pitch. Extraction then gave
-79.0 to 79.5 fF on each hold node, a spread of 0.49 fF, and every pair of hold nodes 0.45 fF.
+between two column taps. The bus lines are 0.4 um wide at a 1.4 um pitch. Extraction of that
+drawing (commit 6554839) gave 79.0 to 79.5 fF on each hold node, a spread of 0.49 fF, and every
+pair of hold nodes 0.45 fF.
 
 Coupling between hold nodes through the tap crossings
 =====================================================
@@ -51,7 +52,8 @@ They left 0.06 to 0.11 fF on every pair, so the full plane was kept.
 
 Results
 -------
-Run with ``signoff run signoff/holdarray.toml --only drc,lvs,pex`` and
+Run on commit 6554839 (before) and commit 9c10969 (after) with
+``signoff run signoff/holdarray.toml --only drc,lvs,pex`` and
 ``signoff extract signoff/holdarray.toml holdarray``, totals from
 ``python -m ringstore.netcap`` on ``build/extracted/holdarray.spice``:
 

@@ -15,5 +15,6 @@ the cascode gates and the unit source gates, which only diodes hold.
 Fix
 ---
 A now runs last in the stack, above a Metal2 VSS shield that is tied to the tap frame at both
-ends, and IREF sits below the shield. The extraction then gave A 27.6 fF in all: 17.9 fF to VSS,
-3.2 fF to vcas (the drain leads beside the cascode gate leads) and 0.4 fF to IREF.
+ends, and IREF sits below the shield. The extraction of that drawing (commit 6554839, unchanged
+since) gave A 27.6 fF in all: 17.9 fF to VSS, 3.2 fF to vcas (the drain leads beside the cascode
+gate leads) and 0.4 fF to IREF.
