@@ -7,12 +7,15 @@ NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+# the kit's OpenROAD flow scripts, where this machine installs them
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all setup netlists layout stimuli test pytest signoff main plots picture crossings clean
+.PHONY: all setup netlists layout stimuli cosim test pytest signoff main plots picture crossings clean
 
-all: netlists layout stimuli
+all: netlists layout stimuli cosim
 
 netlists: $(NETLISTS)
 
@@ -42,6 +45,13 @@ build/gds/%.gds: layout/%.py
 
 stimuli: build/stim/whole.json
 
+# the sequencer as the whole bench co-simulates it through d_cosim
+cosim: build/cosim/sequencer.vvp
+
+build/cosim/sequencer.vvp: rtl/sequencer.sv benches/cosim/sequencer_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
 build/stim/whole.json: ringstore/schedule.py | setup
 	$(PY) -m ringstore.schedule build/stim
 
@@ -49,7 +59,7 @@ build/stim/whole.json: ringstore/schedule.py | setup
 main: setup all
 	signoff sim signoff/ringstore.toml whole --corner tt
 
-# README figures, after 'signoff sim' of linearity and whole at tt
+# README figures, from the linearity and whole runs at tt that 'make signoff' leaves
 plots: setup
 	$(PY) -m ringstore.plots doc
 
@@ -61,6 +71,23 @@ picture: layout
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: setup all
 	signoff run crossings/ringstore.toml --only spec
+
+# the sequencer through the stock OpenROAD flow, timed at slow and fast (build/flow)
+.PHONY: flow
+flow: setup
+	$(PY) -m ringstore.flowbench --work build/flow
+
+.PHONY: flow-picture
+flow-picture:
+	$(KLAYOUT_PYTHON) flow/picture.py
+
+# the model's long records at every corner (doc/model_records.rst and its plots), outside CI;
+# a corner whose bench fails is written down as failed and the target fails after the records
+.PHONY: model-records
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_hot_low,sf_cold_high
+model-records: setup all
+	-signoff sim signoff/ringstore.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model-records
+	$(PY) -m ringstore.records build/model-records doc
 
 pytest: setup stimuli
 	$(PY) -m pytest -q tests

@@ -5,8 +5,10 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst
 corner, the control sequences, the CPU time of the longest run) and reported faults they could
 show. A second reading of the plan added cases C1 and C2, and the review of the first landing
-added D1 to D5. E1 was found in the waveforms of the extracted runs. The table keeps each finding, the fix that
-went into the plan or the design, and the bench or run that covers it now.
+added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequencer's part of the plan
+was reviewed on its own, edge by edge (S1 to S5), and F1 was found by the sequencer's bench. The
+table keeps each finding, the fix that went into the plan or the design, and the bench or run that
+covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +42,9 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - A channel is precharged only after it has been read or its result given up. In continuous
        writing the memory holds the seven latest results and the one in progress.
-     - ``whole`` writes eight channels and then reads eight; ``tests/test_schedule.py`` checks
-       that no PRE rises between a write and its read. The sequencer is not built yet.
+     - The sequencer sets PRE to the complement of the channels that hold a result. The ``seq``
+       bench checks that no PRE rises on a held channel and that every result is read exactly
+       once, and ``whole`` runs the sequencer in co-simulation at every corner.
    * - R4
      - The follower's reference current left an lv block through an lv drain at 2.0 to 3.0 V,
        above the lv NMOS BVDSS of 2.0 V. The simulator shows no breakdown.
@@ -86,7 +89,8 @@ went into the plan or the design, and the bench or run that covers it now.
        capacitance alone used the 3 % read-bus budget.
      - minor
      - Reads are destructive and every write is read exactly once. The read-bus budget is 5 %.
-     - ``tests/test_schedule.py``. The sequencer is not built yet.
+     - ``seq`` (every result read exactly once, in every case) and ``whole`` in co-simulation,
+       which counts a result read twice as a logic error.
    * - C1
      - The linearity, spread and model rows are specified on extracted layout, but a configuration
        of kind models judges schematics, so equal estimated wire loads on h0 to h7 can show 0.3 %
@@ -104,7 +108,10 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - The sequencer runs on a 5 ns clock locked to START, every control change is given as a clock
        edge, and the flow is constrained to that period with output delays.
-     - Not built yet. The rule stands in the ``sequencer`` row of ``signoff/pending``.
+     - Closed. ``rtl/sequencer.sv`` runs on the 5 ns clock with every control change on a clock
+       edge (CLR on a falling one), and the ``flow`` bench constrains it to that period with input
+       and output delays. Routed with no violation, with 0.408 ns of setup slack at slow and
+       0.074 ns of hold slack at fast (5 % derate).
    * - D1
      - OUT at the end of a 20 ns RRST was 0.6 mV lower after a read than after idle, so in every
        ``spread`` sample the channel read first read 0.6 to 1.2 mV high.
@@ -150,7 +157,58 @@ went into the plan or the design, and the bench or run that covers it now.
        (``settle`` at tt and fs_hot_low, commit 8948a63, read of channel 2), so 0.1 ns of strobe
        timing error moves a reading by about 0.3 mV.
      - minor
-     - None yet. The readings of one corner agree within 0.012 mV because the ramp repeats, and no
-       row fails. The sequencer will place SAMPLE_RESET, and the fix (sampling the reset level
-       before RRST falls, or a bus that does not float between RRST and RSEL) goes with it.
-     - ``settle`` and ``spread`` waveforms. Open.
+     - Accepted. The sequencer raises SAMPLE_RESET from the same clock one period after RRST
+       falls (S2), so the reset level is taken at the same point of the ramp in every read and
+       adds a fixed pedestal of 14 to 18 mV to every reading. Flip-flop skew of 50 ps between the
+       two moves it by about 0.15 mV (0.01 ns in range 1).
+     - ``whole`` in co-simulation samples OUT at the sequencer's own strobes, and ``spread``
+       keeps its readings within 0.012 mV of each other. Closed with the pedestal stated in the
+       datasheet.
+   * - S1
+     - Only the release of RST_N set the slot counter, and nothing told it which clock edge
+       launches START. At one of the ten phases of release it worked; at the others every START
+       met CLR high or CLR fell with START. Nothing said which bunch crossing a reading belonged to.
+     - serious
+     - A BX strobe, sampled at the edge that launches START, sets the slot counter every slot. A
+       BX at any other phase raises BX_ERROR, re-phases the counter and gives up the write in
+       progress. The BX count and the range are latched with each write and come out with READ_CH.
+     - ``seq`` cases ``bx_phase`` (reset released at each of the ten phases) and ``late_bx``, with
+       READ_BX checked on every read, and ``whole``, which co-simulates the sequencer with BX and
+       START from the bench. Met: ``seq`` failures 0.
+   * - S2
+     - SAMPLE_RESET came 20 ns after RRST rose, while OUT still climbed after a full-scale read,
+       and the strobes fell on the edges that open a switch.
+     - serious
+     - RRST lasts 45 ns (D1), SAMPLE_RESET rises one edge after RRST falls and RSEL one edge later,
+       and SAMPLE_SIGNAL rises one edge before RSEL falls.
+     - ``seq`` case ``read_order`` (both read orders) and the strobe-clearance check in every case,
+       ``spread`` (both orders) and ``settle``.
+   * - S3
+     - After a readout, writing resumed at the oldest channel, which could be the one read last,
+       with 0 to 5 ns of precharge. A reset pulse shorter than a slot did the same to channel 0.
+     - serious
+     - Writing resumes at the channel after the newest result, which was precharged when the
+       newest write began, and never sooner than ten periods after reset is released.
+     - ``seq`` cases ``resume_request`` (a request in the first slot after resuming) and
+       ``short_reset`` (pulses of one to three periods). Met.
+   * - S4
+     - CLR on the 5 ns grid put the over-range windows at START + 25 and + 40 ns, 0.35 to 0.39 V of
+       discharge.
+     - minor
+     - CLR comes from a falling-edge flip-flop at START + 22.5 ns and + 37.5 ns.
+     - ``seq`` checks the CLR edges in every case, and the ``flow`` bench times the half-period
+       path into that flip-flop (1.18 ns of setup slack at slow).
+   * - S5
+     - RUN low only froze the pointer, so the next slot discharged the same unread channel again.
+     - minor
+     - RUN low stops writing as a request does: CLR stays high and no PRE is raised.
+     - ``seq`` case ``run_low``, and ``whole``, which holds RUN low across the range change.
+   * - F1
+     - RANGE followed RANGE_SEL at every slot edge, also during a readout. Slot edges and read slots
+       are not aligned, so in the ``random2`` case of ``seq`` a RANGE edge met the rising edge of
+       SAMPLE_SIGNAL at 4520 ns. RANGE switches the range leg in ``isrc``.
+     - minor
+     - RANGE changes only at an edge -1 without a write while no readout runs. A user changes the
+       range by holding RUN low for one slot.
+     - ``seq`` cases ``range`` and ``random1`` to ``random3``; ``whole`` holds RUN low for the range
+       change. Met.

@@ -43,6 +43,21 @@ def value_at(t, v, when):
     return np.interp(when, t, v)
 
 
+def rising_edges(t, v, threshold):
+    """Times where v crosses threshold upwards, interpolated between samples."""
+    above = np.asarray(v) > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (threshold - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def high_lines(columns, names, when, threshold):
+    """Indices of the lines among names that are above threshold at time when."""
+    t = columns["time"]
+    return [number for number, name in enumerate(names)
+            if value_at(t, columns[name], when)[0] > threshold]
+
+
 def line_fit(x, y):
     """Least-squares line: slope and intercept."""
     x = np.asarray(x, dtype=float)

@@ -39,16 +39,82 @@ def by_range(reads, values):
     return groups
 
 
+WSEL = [f"v(s_wsel{k})" for k in range(8)]
+RSEL = [f"v(s_rsel{k})" for k in range(8)]
+
+
+def sequencer_writes(columns, record, threshold):
+    """What the sequencer wrote at each START: the channel, range and interval, or nothing while CLR
+    holds the IP. A write needs exactly one WSEL high."""
+    t = columns["time"]
+    writes, errors = [], 0
+    for crossing in record["crossings"]:
+        when = crossing["start_ns"] * NS
+        if measure.value_at(t, columns["v(s_clr)"], when)[0] > threshold:
+            continue
+        selected = measure.high_lines(columns, WSEL, when, threshold)
+        if len(selected) != 1 or crossing["interval_ns"] is None:
+            errors += 1
+            continue
+        range_ = 2 if measure.value_at(t, columns["v(s_range)"], when)[0] > threshold else 1
+        writes.append({"channel": selected[0], "range": range_, "interval_ns": crossing["interval_ns"],
+                       "start_ns": crossing["start_ns"]})
+    return writes, errors
+
+
+def sequencer_reads(columns, writes, threshold):
+    """Readings at OUT between each SAMPLE_RESET and the next SAMPLE_SIGNAL, paired with the write of
+    the channel whose RSEL is high at the signal sample."""
+    t, out = columns["time"], columns["v(out)"]
+    resets = measure.rising_edges(t, columns["v(s_sample_reset)"], threshold)
+    signals = measure.rising_edges(t, columns["v(s_sample_signal)"], threshold)
+    reads, errors = [], 0
+    for reset in resets:
+        later = signals[signals > reset]
+        if later.size == 0:
+            errors += 1
+            continue
+        signal = later[0]
+        selected = measure.high_lines(columns, RSEL, signal, threshold)
+        written = [w for w in writes if len(selected) == 1 and w["channel"] == selected[0]
+                   and w["start_ns"] * NS < reset]
+        if not written:
+            errors += 1
+            continue
+        value = measure.value_at(t, out, [reset, signal])
+        reads.append({"write": written[-1], "value": value[0] - value[1], "reset_s": reset})
+    return reads, errors
+
+
 def whole(columns, record):
-    values = readings(columns, record["reads"])
-    groups = by_range(record["reads"], values)
-    figures = {"channels_ok": 0}
-    for read, value in zip(record["reads"], values):
-        figures[f"r{read['write']['range']}_ch{read['channel']}_mv"] = value * 1e3
+    """Each range's readings against the line through them. The sequencer decides which channel each
+    START writes and when each is read, so both come from its lines. Every logic error (a write
+    without exactly one WSEL, a read without its write, a result read twice, a BX_ERROR) takes one
+    channel off the count."""
+    threshold = 0.5 * np.max(columns["v(s_clr)"])
+    writes, write_errors = sequencer_writes(columns, record, threshold)
+    reads, read_errors = sequencer_reads(columns, writes, threshold)
+    figures = {"channels_ok": 0, "writes": len(writes), "reads": len(reads),
+               "logic_errors": write_errors + read_errors,
+               "bx_errors": len(measure.rising_edges(columns["time"], columns["v(s_bx_error)"], threshold))}
+    seen = set()
+    groups = {}
+    for read in reads:
+        write = read["write"]
+        key = (write["channel"], write["start_ns"])
+        if key in seen:
+            figures["logic_errors"] += 1
+            continue
+        seen.add(key)
+        figures[f"r{write['range']}_ch{write['channel']}_mv"] = read["value"] * 1e3
+        groups.setdefault(write["range"], ([], []))
+        groups[write["range"]][0].append(write["interval_ns"])
+        groups[write["range"]][1].append(read["value"])
     for range_, (intervals, values) in sorted(groups.items()):
         design = HOLD_SLOPE_MV_NS[range_] * 1e-3 * READ_GAIN
         figures["channels_ok"] += measure.channels_ok(intervals, values, design)
         figures[f"r{range_}_slope_mv_ns"] = measure.line_fit(intervals, values)[0] * 1e3
+    figures["channels_ok"] = max(0, figures["channels_ok"] - figures["logic_errors"] - figures["bx_errors"])
     return figures
 
 

@@ -4,6 +4,7 @@ import json
 import sys
 from pathlib import Path
 
+NS = 1e-9
 SLOT_NS = 50.0
 READ_SLOT_NS = 110.0
 EDGE_NS = 0.1
@@ -161,17 +162,119 @@ FULL_SCALE_NS = {1: 20.0, 2: 35.0}
 HOLD_NS = 5000.0
 
 
+# The whole bench runs the sequencer itself (rtl/sequencer.sv through d_cosim) and drives only what the
+# chip around the IP would: the 200 MHz clock, reset, BX, RUN, RANGE_SEL, READ_REQ, START and STOP.
+CLOCK_NS = 5.0
+CLOCK_FIRST_RISE_NS = 2.5
+RESET_RELEASE_NS = 20.0
+BX_FIRST_NS = 52.5
+BX_AFTER_EDGE_NS = 0.2
+START_AFTER_BX_NS = 0.5
+REQUEST_IN_SLOT_NS = 25.0
+IGNORED_INTERVAL_NS = 10.0
+
+# sequencer timing in clock periods: REN leads the first RRST by 20, a read slot is 22, a slot 10
+REN_LEAD_PERIODS = 20
+READ_PERIODS = 22
+SLOT_PERIODS = 10
+
+BENCH_LINES = ["RST_N", "BX", "RUN", "RANGE_SEL", "READ_REQ", "START", "STOP"]
+
+
+def readout_slots(results):
+    """Slots without a write while the sequencer reads this many results: it stops at an edge -1,
+    and resumes at the first edge -1 after REN falls."""
+    return (REN_LEAD_PERIODS + READ_PERIODS * results) // SLOT_PERIODS + 1
+
+
+class BenchDrive:
+    """Levels of the bench's own lines, one bunch crossing a slot from the first BX on."""
+
+    def __init__(self):
+        self.events = {line: [(0.0, 0)] for line in BENCH_LINES}
+        self.crossings = []
+
+    def set(self, line, t, level):
+        self.events[line].append((t, level))
+
+    def pulse(self, line, t0, t1):
+        self.set(line, t0, 1)
+        self.set(line, t1, 0)
+
+    def crossing(self, interval_ns, request=False):
+        """BX one period high before the edge that launches START, and STOP interval_ns after START."""
+        edge = BX_FIRST_NS + SLOT_NS * len(self.crossings)
+        self.pulse("BX", edge - CLOCK_NS + BX_AFTER_EDGE_NS, edge + BX_AFTER_EDGE_NS)
+        start = edge + START_AFTER_BX_NS
+        self.pulse("START", start, start + PULSE_NS)
+        if interval_ns is not None:
+            self.pulse("STOP", start + interval_ns, start + interval_ns + PULSE_NS)
+        if request:
+            self.pulse("READ_REQ", start + REQUEST_IN_SLOT_NS, start + REQUEST_IN_SLOT_NS + 2 * CLOCK_NS)
+        self.crossings.append({"start_ns": start, "interval_ns": interval_ns})
+        return start
+
+    @property
+    def now(self):
+        return BX_FIRST_NS + SLOT_NS * len(self.crossings) - CLOCK_NS
+
+    def pwl(self, line, node):
+        points = ["0 0"]
+        level = 0
+        for t, value in sorted(self.events[line], key=lambda event: event[0])[1:]:
+            if value == level:
+                continue
+            before, after = ("0", "{vdd}") if value else ("{vdd}", "0")
+            points.append(f"{t:.3f}n {before} {t + EDGE_NS:.3f}n {after}")
+            level = value
+        rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+        return f"V{line.lower()} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
+
+    def clock(self):
+        """The clock as d_source states: a digital source keeps the analog solver off its 1240 edges."""
+        rows = ["0 0s"]
+        rise = CLOCK_FIRST_RISE_NS
+        while rise < self.now + CLOCK_NS:
+            rows += [f"{rise * NS:.4e} 1s", f"{(rise + CLOCK_NS / 2) * NS:.4e} 0s"]
+            rise += CLOCK_NS
+        return "\n".join(rows) + "\n"
+
+    def spice(self):
+        lines = ["aclk [d_clk] clock",
+                 '.model clock d_source input_file="$ROOT/build/stim/whole_clock.txt"']
+        for line in BENCH_LINES:
+            node = f"s_{line.lower()}" if line in ("START", "STOP") else line.lower()
+            lines.append(self.pwl(line, node))
+        lines.append(f".param tstop={self.now:.1f}n")
+        return "\n".join(lines) + "\n"
+
+    def record(self):
+        return {"stop_ns": self.now, "crossings": self.crossings}
+
+
 def whole():
-    seq = Sequence()
-    seq.enable_read()
+    """Eight intervals a range, written in two bursts of four, each burst followed by a read request.
+    The sequencer passes RANGE_SEL on only while writing is stopped and no readout runs, so RUN is low
+    from the last readout of range 1 until one slot after it. START and STOP keep coming while the
+    sequencer reads, and CLR must hold the IP off."""
+    bench = BenchDrive()
+    bench.set("RST_N", RESET_RELEASE_NS, 1)
+    bench.set("RUN", RESET_RELEASE_NS, 1)
+    bench.crossing(IGNORED_INTERVAL_NS)
     for range_, intervals in ((1, WHOLE_R1_NS), (2, WHOLE_R2_NS)):
-        seq.set_range(range_)
-        for channel, interval in enumerate(intervals):
-            seq.write(channel, interval)
-        seq.wait(SLOT_NS)
-        for channel in range(8):
-            seq.read(channel)
-    return seq
+        for half in (0, 1):
+            burst = intervals[4 * half:4 * half + 4]
+            for number, interval in enumerate(burst):
+                bench.crossing(interval, request=number == len(burst) - 1)
+            change_range = range_ == 1 and half == 1
+            for slot in range(readout_slots(len(burst)) + change_range):
+                start = bench.crossing(IGNORED_INTERVAL_NS if slot % 2 else None)
+                if change_range and slot == 0:
+                    bench.set("RUN", start + REQUEST_IN_SLOT_NS, 0)
+                    bench.set("RANGE_SEL", start + REQUEST_IN_SLOT_NS, 1)
+                if change_range and slot == readout_slots(len(burst)):
+                    bench.set("RUN", start + REQUEST_IN_SLOT_NS, 1)
+    return bench
 
 
 def linearity():
@@ -308,6 +411,8 @@ def main(folder):
         header = f"* {name} stimulus, generated by ringstore/schedule.py; do not edit\n"
         (folder / f"{name}.spice").write_text(header + seq.spice())
         (folder / f"{name}.json").write_text(json.dumps(seq.record(), indent=1) + "\n")
+        if isinstance(seq, BenchDrive):
+            (folder / f"{name}_clock.txt").write_text(seq.clock())
 
 
 if __name__ == "__main__":

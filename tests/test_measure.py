@@ -174,3 +174,23 @@ def test_load_numbers_needs_the_right_count(tmp_path):
     path.write_text("-2.8e-05 garbage\n")
     with pytest.raises(measure.MeasurementError):
         measure.load_numbers(path, 2)
+
+
+def test_rising_edges_finds_each_upward_crossing_between_samples():
+    t = np.arange(0.0, 10.0)
+    v = np.array([0, 0, 1, 1, 0, 0, 0.5, 1, 1, 0], dtype=float)
+    edges = measure.rising_edges(t, v, 0.5)
+    assert edges == pytest.approx([1.5, 6.0])
+    # a falling edge is not a rising one
+    assert measure.rising_edges(t, 1.0 - v, 0.5) == pytest.approx([3.5, 8.5])
+
+
+def test_high_lines_names_only_the_lines_above_the_threshold():
+    t = np.array([0.0, 1.0, 2.0])
+    columns = {"time": t, "a": np.array([0.0, 1.2, 1.2]), "b": np.array([1.2, 0.0, 0.0])}
+    assert measure.high_lines(columns, ["a", "b"], 0.0, 0.6) == [1]
+    assert measure.high_lines(columns, ["a", "b"], 1.5, 0.6) == [0]
+    with pytest.raises(measure.MeasurementError):
+        measure.high_lines(columns, ["a", "b"], 5.0, 0.6)
+    with pytest.raises(KeyError):
+        measure.high_lines(columns, ["a", "c"], 1.0, 0.6)

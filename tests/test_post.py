@@ -22,10 +22,49 @@ def ideal(write):
     return 0.01 + slope * write["interval_ns"]
 
 
+def cosim_waveform(record, reading_of, read_twice=False):
+    """The sequencer's lines and OUT for the whole bench as the sequencer should drive them: after the
+    first crossing, bursts of four writes, each followed by eleven slots holding four reads, and one
+    more slot with RUN low before range 2."""
+    step = 0.5 * NS
+    t = np.arange(0.0, record["stop_ns"] * NS, step)
+    columns = {"time": t, "v(out)": np.full(t.size, 2.2)}
+    for name in ["v(s_clr)", "v(s_range)", "v(s_sample_reset)", "v(s_sample_signal)", "v(s_bx_error)"] + post.WSEL + post.RSEL:
+        columns[name] = np.zeros(t.size)
+    columns["v(s_clr)"][:] = 1.2
+
+    def high(name, t0_ns, t1_ns, level=1.2):
+        columns[name][(t >= t0_ns * NS) & (t < t1_ns * NS)] = level
+
+    crossings = record["crossings"]
+    writes = []
+    for block, first in enumerate((1, 16, 32, 47)):
+        for number in range(4):
+            crossing = crossings[first + number]
+            start = crossing["start_ns"]
+            channel = len(writes) % 8
+            high("v(s_clr)", start - 3.0, start + 20.0, 0.0)
+            high(post.WSEL[channel], start - 5.0, start + 40.0)
+            if block >= 2:
+                high("v(s_range)", start - 5.0, start + 45.0)
+            writes.append({"channel": channel, "range": 1 if block < 2 else 2,
+                           "interval_ns": crossing["interval_ns"]})
+        readout = crossings[first + 4]["start_ns"] + 100.0
+        block_writes = writes[-4:-1] + [writes[-2]] if read_twice else writes[-4:]
+        for number, write in enumerate(block_writes):
+            slot = readout + 110.0 * number
+            high("v(s_sample_reset)", slot + 50.0, slot + 55.0)
+            high(post.RSEL[write["channel"]], slot + 55.0, slot + 105.0)
+            high("v(s_sample_signal)", slot + 100.0, slot + 105.0)
+            high("v(out)", slot + 56.0, slot + 110.0, 2.2 - reading_of(write))
+    return columns
+
+
 def test_whole_counts_all_sixteen_on_an_ideal_converter():
     record = schedule.whole().record()
-    figures = post.whole(out_waveform(record, ideal), record)
+    figures = post.whole(cosim_waveform(record, ideal), record)
     assert figures["channels_ok"] == 16
+    assert figures["writes"] == 16 and figures["reads"] == 16 and figures["logic_errors"] == 0
     assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.98)
     assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.98)
 
@@ -39,7 +78,7 @@ def test_whole_drops_a_channel_read_from_the_wrong_capacitor():
         return ideal(write)
 
     # the wrong reading tilts range 1's line past 15 % of design, so none of its channels count
-    assert post.whole(out_waveform(record, crossed), record)["channels_ok"] == 8
+    assert post.whole(cosim_waveform(record, crossed), record)["channels_ok"] == 8
 
 
 def test_whole_drops_a_single_reading_off_by_more_than_half_a_nanosecond():
@@ -49,7 +88,23 @@ def test_whole_drops_a_single_reading_off_by_more_than_half_a_nanosecond():
         shift = 0.8 if (write["range"] == 2 and write["channel"] == 5) else 0.0
         return ideal(dict(write, interval_ns=write["interval_ns"] + shift))
 
-    assert post.whole(out_waveform(record, late), record)["channels_ok"] == 15
+    assert post.whole(cosim_waveform(record, late), record)["channels_ok"] == 15
+
+
+def test_whole_counts_a_result_read_twice_as_a_logic_error():
+    # each readout reads its third result again in place of the fourth
+    record = schedule.whole().record()
+    figures = post.whole(cosim_waveform(record, ideal, read_twice=True), record)
+    assert figures["reads"] == 16 and figures["logic_errors"] == 4
+    assert figures["channels_ok"] == 8
+
+
+def test_whole_refuses_a_record_without_the_sequencer_lines():
+    record = schedule.whole().record()
+    columns = cosim_waveform(record, ideal)
+    del columns["v(s_sample_signal)"]
+    with pytest.raises(KeyError):
+        post.whole(columns, record)
 
 
 def test_linearity_reports_zero_for_a_straight_line_and_a_known_bow():

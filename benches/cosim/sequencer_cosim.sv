@@ -1,0 +1,25 @@
+`timescale 1ns/1ps
+
+// d_cosim takes one input and one output vector, at most 32 bits each, the first node being the MSB
+module sequencer_cosim (
+    input  logic [5:0]  BENCH,
+    output logic [31:0] LINES
+);
+
+    logic [7:0]  pre, wsel, rsel;
+    logic [2:0]  read_ch;
+    logic [11:0] read_bx;
+    logic        range, clr, rrst, ren, read_range, sample_reset, sample_signal, busy, bx_error;
+
+    sequencer dut (
+        .CLK(BENCH[5]), .RST_N(BENCH[4]), .BX(BENCH[3]), .RUN(BENCH[2]), .RANGE_SEL(BENCH[1]),
+        .READ_REQ(BENCH[0]),
+        .RANGE(range), .CLR(clr), .PRE(pre), .WSEL(wsel), .RSEL(rsel), .RRST(rrst), .REN(ren),
+        .READ_CH(read_ch), .READ_BX(read_bx), .READ_RANGE(read_range),
+        .SAMPLE_RESET(sample_reset), .SAMPLE_SIGNAL(sample_signal), .BUSY(busy), .BX_ERROR(bx_error)
+    );
+
+    // READ_CH, READ_BX and READ_RANGE stay in the sequencer's own bench
+    assign LINES = {range, clr, pre, wsel, rsel, rrst, ren, sample_reset, sample_signal, busy, bx_error};
+
+endmodule

@@ -1,0 +1,19 @@
+* ringstore model: the whole chain, written and read through OUT, to compare with the model
+* ringstore.modelbench fills in the names that start with $ and writes the stimulus.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $STDCELLS
+.include $TOP
+.include $FIXTURE
+.include $STIM
+.tran 20p {tstop} 0 0.5n
+
+.control
+set num_threads=1
+save v(out)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata compare.dat v(out)
+.endc
+.end

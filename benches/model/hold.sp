@@ -1,0 +1,92 @@
+* ringstore model: hold-node capacitance with the switch conducting, and leakage at 125 C
+* ringstore.modelbench fills in the names that start with $. Every hold node is pinned at VDD minus
+* vdrop; one at a time carries a 10 MHz test signal, and the imaginary part of its current gives
+* the capacitance. The test frequency sits below the pole of node A, so node A follows the hold
+* node as it does during a write.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+vvdd VDD 0 {vdd}
+vvddr VDDR 0 {vddr}
+iref VDD iref 10u
+rref VDD iref 10Meg
+
+* control lines, changed by the control block
+vrange range 0 0
+vq q 0 {vdd}
+vqb qb 0 0
+vwsel0 wsel0 0 0
+vwsel1 wsel1 0 0
+vwsel2 wsel2 0 0
+vwsel3 wsel3 0 0
+vwsel4 wsel4 0 0
+vwsel5 wsel5 0 0
+vwsel6 wsel6 0 0
+vwsel7 wsel7 0 0
+
+* every block that touches a hold node; read bus reset to VDD
+xisrc VDD 0 iref range a ibuf isrc
+xsel VDD 0 q qb wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 0 0 0 0 0 0 0 0
++ gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 holdarray
+xsw VDD 0 a gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 steer
+xread VDD VDDR 0 VDD VDD 0 0 0 0 0 0 0 0 h0 h1 h2 h3 h4 h5 h6 h7 ibuf out readout
+cpad out 0 2p
+
+vdrop VDD level 0
+vh0 level h0 0 ac 0
+vh1 level h1 0 ac 0
+vh2 level h2 0 ac 0
+vh3 level h3 0 ac 0
+vh4 level h4 0 ac 0
+vh5 level h5 0 ac 0
+vh6 level h6 0 ac 0
+vh7 level h7 0 ac 0
+
+.control
+set num_threads=1
+
+* channel 0 writing, each range, over the discharge
+echo "range drop channel farad" > hold_c.txt
+alter vwsel0 dc = $VDD
+alter @vh0[acmag] = 1
+foreach range 1 2
+  if $range = 2
+    alter vrange dc = $VDD
+  end
+  foreach drop -0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6
+    alter vdrop dc = $drop
+    ac lin 1 10meg 10meg
+    let farad = -imag(i(vh0)) / (2 * pi * 10e6)
+    echo "$range $drop 0 $&farad" >> hold_c.txt
+  end
+end
+alter @vh0[acmag] = 0
+alter vwsel0 dc = 0
+
+* each channel writing at mid scale, range 1
+alter vrange dc = 0
+alter vdrop dc = 0.15
+foreach k 0 1 2 3 4 5 6 7
+  alter vwsel{$k} dc = $VDD
+  alter @vh{$k}[acmag] = 1
+  ac lin 1 10meg 10meg
+  let farad = -imag(i(vh{$k})) / (2 * pi * 10e6)
+  echo "1 0.15 $k $&farad" >> hold_c.txt
+  alter @vh{$k}[acmag] = 0
+  alter vwsel{$k} dc = 0
+end
+
+* idle leakage at 125 C near reset and near full scale; positive current discharges the node
+echo "drop channel ampere" > hold_leak.txt
+alter vq dc = 0
+alter vqb dc = $VDD
+option temp=125
+foreach drop 0.02 0.31
+  alter vdrop dc = $drop
+  op
+  foreach k 0 1 2 3 4 5 6 7
+    let ampere = i(vh{$k})
+    echo "$drop $k $&ampere" >> hold_leak.txt
+  end
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+* ringstore model: two short writes in each range, for the switching offset
+* ringstore.modelbench fills in the names that start with $ and writes the stimulus. The whole
+* write path switches here, with its wiring, because the offset comes from the edges of q and qb.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $STDCELLS
+.include $TOP
+.include $FIXTURE
+.include $STIM
+.tran 20p {tstop} 0 0.5n
+
+.control
+set num_threads=1
+save v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata write.dat v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3)
+.endc
+.end
