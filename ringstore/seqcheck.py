@@ -26,7 +26,7 @@ RRST_MIN_PS = 45000
 PRECHARGE_MIN_PS = SLOT_PERIODS * PERIOD_PS
 
 # Event model of the core. OUT settles as one pole of 6 ns (1 mV from a full-scale step in 35 ns, the
-# read-settling budget) and PRE restores a node with the plan's worst time constant of 7 ns. A reading
+# read-settling budget) and PRE restores a node with the slowest time constant allowed, 7 ns. A reading
 # must agree with the model within 1 mV (0.07 ns in range 1), well above what both leave after a
 # correct read slot and well below any misplaced edge or carried-over reading.
 TAU_OUT_PS = 6000.0

@@ -19,7 +19,9 @@ module sequencer_cosim (
         .SAMPLE_RESET(sample_reset), .SAMPLE_SIGNAL(sample_signal), .BUSY(busy), .BX_ERROR(bx_error)
     );
 
-    // READ_CH, READ_BX and READ_RANGE stay in the sequencer's own bench
-    assign LINES = {range, clr, pre, wsel, rsel, rrst, ren, sample_reset, sample_signal, busy, bx_error};
+    // READ_CH, READ_BX and READ_RANGE stay in the sequencer's own bench. CLR and PRE go out
+    // inverted: every bridge output is 0 at the operating point, before Icarus has run, and the
+    // inverting bridge then gives them their reset level of VDD.
+    assign LINES = {range, ~clr, ~pre, wsel, rsel, rrst, ren, sample_reset, sample_signal, busy, bx_error};
 
 endmodule
