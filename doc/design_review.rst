@@ -5,10 +5,10 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 plan. They worked concrete cases through it (headroom, range, stability and start-up at the worst
 corner, the control sequences, the CPU time of the longest run) and reported faults they could
 show. A second reading of the plan added cases C1 and C2, and the review of the first landing
-added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequencer's part of the plan
-was reviewed on its own, edge by edge (S1 to S5), and F1 was found by the sequencer's bench. The
-table keeps each finding, the fix that went into the plan or the design, and the bench or run that
-covers it now.
+added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequencer's part of the
+plan was reviewed on its own, edge by edge (S1 to S5). F1 was found by the sequencer's bench and F2
+by the first clean-clone run with the sequencer co-simulated. The table keeps each finding, the fix
+that went into the plan or the design, and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,11 @@ covers it now.
        range by holding RUN low for one slot.
      - ``seq`` cases ``range`` and ``random1`` to ``random3``; ``whole`` holds RUN low for the range
        change. Met.
+   * - F2
+     - With the sequencer co-simulated, every bridge output is 0 at the operating point, before the
+       sequencer's reset has acted, so CLR and PRE started low with the flip-flop free and every
+       hold node floating. ``whole`` gave no figure at ss_cold and sf_cold_high.
+     - minor
+     - CLR and PRE leave the co-simulation inverted and pass an inverting bridge, so they start at
+       VDD as after reset (``doc/failures/cosim_operating_point.rst``).
+     - ``whole`` at every corner.

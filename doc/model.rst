@@ -123,7 +123,8 @@ figure at tt                                      without patch   with patch
 
 The model's range-2 slope moves with the transistors', because the source current in its block run
 moves too. That is why ``model_slope`` cannot catch this slip and ``function_tt`` is the row that
-does.
+does. With the sequencer co-simulated in ``whole``, signoff's own fault check caught it again
+(``.ci/run`` on a clean clone of commit c2bb91a, faults 3 of 3).
 
 Records
 -------

@@ -1,0 +1,477 @@
+ringstore datasheet
+===================
+
+ringstore is a time-to-voltage converter with an eight-deep analog memory, built as hard IP in IHP
+SG13G2 for the readout chip of a wire drift chamber. For every bunch crossing it converts the interval
+between the START edge (the crossing) and the STOP edge (the wire's discriminator) into a discharge
+of one of eight 2 pF hold capacitors, and keeps the result until the chip reads it out through a
+source follower into a 2 pF pad load. Two ranges are available: 5 to 20 ns and 5 to 35 ns, each
+with about 0.28 V of discharge at full scale.
+
+A cascoded current source never turns off. A saturated differential switch pair steers its current
+either into a dump path or into the selected hold capacitor, which was precharged to VDD. An
+edge-triggered RS flip-flop drives the pair with overlapping complementary outputs, so the common
+source node barely moves when the current changes branch (Stevens, "Design and Implementation of a
+Time-to-Voltage Converter/Analog Memory for Colliding Beam Detectors", sections 2.1 to 2.4). The
+measure side of the pair is eight transistors, one per capacitor, and the flip-flop's output reaches
+only the selected one (section 3.1 of the same thesis). A synthesised sequencer writes the capacitors
+in round-robin order and reads them back on request.
+
+Block diagram
+-------------
+
+::
+
+     IREF 10 uA   RANGE                      START STOP CLR
+          |         |                              |
+     +----v---------v----+               +---------v---------+
+     | isrc              |               | rsff              |
+     | 8 units always on |               | edge-triggered RS |
+     | 6-unit range leg  |               | overlapping q, qb |
+     +----+---------+----+               +----+---------+----+
+          |node A   |IBUF 10 uA               |q        |qb
+          |         |                 +-------v---------v-------------------------+
+          |         |                 | holdarray                                 |
+          |         |                 |  g_k = q AND WSEL_k, gd = qb, matched     |
+          |         |                 |  8 x ( C_H 2 pF to VSS, PRE_k to VDD )    |<-- PRE[7:0] WSEL[7:0]
+          |         |                 +----+--------------------------+-----------+
+          |         |                      |g0..g7, gd                |h0..h7
+     +----v---------|----------------------v----+                     |
+     | steer   M_DUMP: A -> VDD                 |  drains h0..h7      |
+     |         M_MEAS0..7: A -> h_k (saturated) +---------------------+
+     +------------------------------------------+                     |
+                    |                                   +-------------v-------------+
+                    +---------------------------------->| readout   RSEL mux, RRST, |--> OUT (2 pF)
+                                                        | hv PMOS follower on VDDR  |
+                                                        +---------------------------+
+                                                          RSEL[7:0]  RRST  REN
+
+     CLK BX RUN RANGE_SEL READ_REQ --> sequencer --> RANGE CLR PRE WSEL RSEL RRST REN
+                                                 --> READ_CH READ_BX READ_RANGE SAMPLE_RESET SAMPLE_SIGNAL BUSY BX_ERROR
+
+The analog core (``isrc``, ``steer``, ``rsff``, ``holdarray``, ``readout``) is delivered with the
+sequencer (``rtl/sequencer.sv``), which is synthesised on sg13g2_stdcell and placed beside it. The
+chip around the IP supplies the 200 MHz clock, the BX strobe, START, STOP and the reference current,
+and samples OUT with its own ADC at the sequencer's strobes.
+
+Pins
+----
+
+Analog core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - type
+     - function
+   * - VDD, VSS
+     - supply
+     - core supply (1.08 to 1.32 V) and ground
+   * - VDDR
+     - supply
+     - read-buffer supply (3.0 to 3.6 V)
+   * - IREF
+     - analog in
+     - 10 uA reference current, sunk by the IP from VDD
+   * - RANGE
+     - digital in
+     - low selects range 1 (5 to 20 ns), high selects range 2 (5 to 35 ns)
+   * - START, STOP
+     - digital in
+     - rising edges open and close the interval
+   * - CLR
+     - digital in
+     - high holds the flip-flop's q low, which closes a window that saw no STOP
+   * - PRE[7:0]
+     - digital in
+     - high precharges hold node k to VDD
+   * - WSEL[7:0]
+     - digital in
+     - high lets q reach the measure switch of channel k
+   * - RSEL[7:0]
+     - digital in
+     - high connects hold node k to the read bus
+   * - RRST
+     - digital in
+     - high resets the read bus to VDD
+   * - REN
+     - digital in
+     - high biases the buffer; low turns it off and pulls OUT low
+   * - OUT
+     - analog out
+     - buffer output, into a 2 pF pad load
+
+Digital inputs swing from VSS to VDD. Each block buffers them with a local inverter. In normal use
+every digital input except START and STOP comes from the sequencer.
+
+Sequencer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - CLK
+     - in
+     - 200 MHz clock, locked to the bunch crossing
+   * - RST_N
+     - in
+     - asynchronous reset, active low, released through two flip-flops
+   * - BX
+     - in
+     - one period high, sampled at the clock edge that launches START
+   * - RUN
+     - in
+     - high lets the converter write one channel a slot
+   * - RANGE_SEL
+     - in
+     - the range wanted, passed to RANGE at a slot edge while writing is stopped and no readout runs
+   * - READ_REQ
+     - in
+     - a level: finish the slot, stop writing, read every finished result, resume
+   * - RANGE, CLR, PRE[7:0], WSEL[7:0], RSEL[7:0], RRST, REN
+     - out
+     - the core's control lines
+   * - READ_CH[2:0], READ_BX[11:0], READ_RANGE
+     - out
+     - the channel on OUT, the BX number and the range latched when it was written
+   * - SAMPLE_RESET, SAMPLE_SIGNAL
+     - out
+     - ADC strobes; OUT is sampled at their rising edges, and the reading is the reset sample
+       minus the signal sample
+   * - BUSY
+     - out
+     - high from a read request until writing resumes
+   * - BX_ERROR
+     - out
+     - one period high after a BX at a wrong phase
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typical
+     - max
+   * - VDD (core, sg13_lv)
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - VDDR (read buffer, sg13_hv)
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - IREF
+     -
+     - 10 uA
+     -
+   * - CLK frequency
+     -
+     - 200 MHz
+     -
+   * - load on OUT
+     -
+     - 2 pF
+     -
+
+VDD must be a quiet analog supply. The hold capacitors are precharged to VDD and the read bus is
+reset to VDD microseconds later, so a change of VDD between a write and its read goes into the
+reading at 0.93 to 0.99 mV per mV (``doc/supply.rst``).
+
+Timing
+------
+
+A write slot is ten clock periods (50 ns). The clock edge that samples BX launches START, and we
+count the edges of a slot from it. At edge -1 the sequencer moves WSEL to the next channel in
+round-robin order, drops that channel's PRE and raises the PRE of the channel after it. CLR falls
+half a period before START and rises 22.5 ns (range 1) or 37.5 ns (range 2) after it, so a window
+without STOP ends there and reads as over range (about 0.31 V of discharge). STOP must come at
+least 2.5 ns before CLR, which the ranges' 20 ns and 35 ns leave with margin.
+
+::
+
+   edge        -1  0   1   2   3   4   5   6   7   8   9   10
+   CLK       \_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_/‾
+   BX        ___/‾‾‾\___________________________________/‾‾‾‾
+   START     ______/‾\_______________________________________
+   STOP      ________________/\______________________________
+   CLR r1    ‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   CLR r2    ‾‾‾‾\_______________________________/‾‾‾‾‾‾‾\___
+   WSEL k    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   PRE k     ‾‾\_____________________________________________
+   PRE k+1   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+
+In continuous writing the memory holds the seven latest results and the one in progress, because a
+channel is precharged for the whole slot before its write. A read request (or RUN low) stops writing
+at the next edge -1. REN then rises, and 20 periods later the reads begin, oldest result first, one
+read slot of 22 periods (110 ns) each:
+
+::
+
+   period        0   2   4   6   8   10  12  14  16  18  20  22
+   RRST      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾
+   SAMPLE_R  ________________________/‾\_________________________
+   RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   SAMPLE_S  ____________________________________________/‾\_____
+   PRE k     ________________________________________________/‾‾‾
+
+RRST holds the bus at VDD for 45 ns, the reset level is sampled one period after RRST falls, RSEL_k
+connects the hold node one period later, and the signal is sampled one period before RSEL_k falls.
+A read is destructive, so each result is read exactly once, and the channel is precharged right
+after its read. A readout of seven results takes 174 periods (0.87 us) from the stop, and writing
+resumes at the next edge -1 after it, on the channel after the newest result. The full rules and the sequencer's bench are in
+``doc/sequencer.rst``.
+
+Electrical characteristics
+--------------------------
+
+The reading is the reset sample minus the signal sample at OUT. Every figure below names its
+source: "extracted" figures come from ngspice runs in which ``isrc``, ``steer`` and ``holdarray``
+are their extracted layouts (capacitance only) while ``rsff``, ``readout`` and the top level are
+schematics with estimated wire loads; "model" figures come from ``ringstore/model.py`` built from
+block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit 478c94d
+(``signoff run signoff/ringstore.toml``, 29 minutes on 8 cores) and, for the model, ``make
+model-records`` on the same commit. The slopes come from the ``whole`` bench's fit over its eight
+channels in each range. Corners are named as in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - VDD, VDDR
+     - temperature
+     - passives
+   * - tt
+     - tt
+     - 1.20 V, 3.3 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V, 3.0 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V, 3.6 V
+     - 125 C
+     - bcs
+   * - fs_hot_low
+     - fs
+     - 1.08 V, 3.0 V
+     - 125 C
+     - bcs
+   * - sf_cold_high
+     - sf
+     - 1.32 V, 3.6 V
+     - -40 C
+     - wcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_low
+     - sf_cold_high
+     - source
+   * - channels read back within 0.5 ns of their range's line, 8 a range, with the sequencer
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - extracted, ``whole``
+   * - slope at OUT, range 1 (mV/ns)
+     -
+     - 13.08
+     - 11.90
+     - 14.57
+     - 14.40
+     - 12.02
+     - extracted, ``whole``
+   * - slope at OUT, range 2 (mV/ns)
+     -
+     - 7.47
+     - 6.80
+     - 8.34
+     - 8.25
+     - 6.85
+     - extracted, ``whole``
+   * - deviation from the best-fit line, range 1, 5 to 20 ns (ns)
+     - 0.25
+     - 0.018
+     - 0.012
+     - 0.003
+     - 0.003
+     - 0.027
+     - extracted, ``linearity``
+   * - deviation from the best-fit line, range 2, 5 to 35 ns (ns)
+     - 0.35
+     - 0.061
+     - 0.053
+     - 0.016
+     - 0.055
+     - 0.056
+     - extracted, ``linearity``
+   * - gain spread over the eight channels at 18 ns, 10 mismatch samples (%)
+     - 1
+     - 0.22 to 0.59
+     -
+     -
+     -
+     -
+     - extracted, ``spread``
+   * - change of a reading between the two read orders, 10 mismatch samples (mV)
+     - 0.1 (own)
+     - 0.17 to 0.21
+     -
+     -
+     -
+     -
+     - extracted, ``spread``
+   * - droop of a held channel in 5 us at 125 C (mV)
+     - 10
+     - 2.42
+     - 0.88
+     - 8.26
+     - 1.68
+     - 3.82
+     - extracted, ``droop``
+   * - change of a held channel while the other seven are written (mV)
+     - 2
+     - 0.061
+     - 0.042
+     - 0.565
+     - 0.171
+     - 0.040
+     - extracted, ``xtalk``
+   * - read settling into 2 pF to 1 mV (ns)
+     - 50
+     - 13.8
+     - 15.2
+     - 13.0
+     - 25.6
+     - 9.4
+     - extracted, ``settle``
+   * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
+     - 0.7
+     - 0.553
+     -
+     -
+     -
+     -
+     - extracted, ``power``
+   * - timing noise, worse range (ns rms)
+     - 0.1 (stretch)
+     - 0.045
+     - 0.044
+     - 0.047
+     - 0.051
+     - 0.040
+     - extracted, ``noise`` (.noise estimate)
+   * - model slope against the transistors, worse range (%)
+     - 1
+     - 0.22
+     - 0.20
+     - 0.02
+     - 0.35
+     - 0.15
+     - model and extracted, ``model``
+
+The timing noise is an estimate from .noise (source and switch noise integrated over the interval,
+kT/C and the follower), because ngspice's devices are silent in transient. The read-order row is
+the project's own. It is missed after three recorded attempts (``doc/failures/read_order.rst``): a
+held node drifts up by about 0.1 mV per microsecond at tt, so a channel read later reads slightly
+less.
+
+Every reading carries a fixed pedestal. After RRST falls the read bus floats and OUT climbs at 2.3
+to 2.9 mV/ns, and the reset sample, taken one period later, sits 14 to 18 mV up that ramp. The
+pedestal is the same in every read of a corner, because the sequencer takes every strobe from the
+same clock, so it shows up as an offset of the transfer and not as a gain or linearity error.
+
+The supply sensitivity is 0.93 to 0.99 mV per mV of VDD change between a write and its read, which
+is 0.07 ns per mV in range 1 and 0.12 ns per mV in range 2 (``supply`` bench, extracted, commit
+9c10969, ``doc/supply.rst``).
+
+Transfer and DNL
+----------------
+
+The model gives the transfer in 0.1 ns steps over both ranges. At tt the slopes are 13.05 mV/ns
+(range 1) and 7.46 mV/ns (range 2) at OUT, the largest deviation from the line is 1.4 ps and
+3.9 ps, and the DNL is under 0.001 LSB of 0.1 ns. The switching offset (the intercept in time) is
+37 ps and 115 ps. The records of every corner are in ``doc/model_records.rst``.
+
+.. image:: model_transfer.png
+
+.. image:: model_dnl.png
+
+The model has no mismatch, so its channels differ only by their extracted wiring. The gain spread
+under mismatch is the ``spread`` figure above.
+
+Layout and area
+---------------
+
+``isrc``, ``steer`` and ``holdarray`` are drawn by KLayout scripts from the kit's PCells, with the
+source units in one common-centroid row, the nine switches in one row with the dump switch in the
+middle, and the 32 capacitor units in two rows of 16 with columns k and 15 - k per channel and a
+ring of dummies. Each block is DRC clean and LVS matched (``signoff run signoff/BLOCK.toml``).
+``rsff`` and ``readout`` are not drawn yet, and the top level joining the blocks is the SPICE
+netlist, so the area of the whole IP is not known yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+     - source
+   * - ``isrc``
+     - 90.2 x 26.5
+     - 2,393
+     - drawn, commit 9c10969
+   * - ``steer``
+     - 23.1 x 10.6
+     - 244
+     - drawn, commit 9c10969
+   * - ``holdarray``
+     - 415.8 x 143.0
+     - 59,436
+     - drawn, commit 9c10969
+   * - drawn core (sum of the three)
+     -
+     - 62,073
+     -
+   * - ``sequencer``
+     - 240 x 240 die, 1,661 cells
+     - 57,583 (die), 40,966 (core rows)
+     - routed by the ``flow`` bench, commit 478c94d
+   * - ``rsff``, ``readout``
+     -
+     - not drawn
+     -
+
+.. image:: layout_core.png
+
+.. image:: sequencer_layout.png
+
+The pictures are made by ``make picture`` from the GDS of the core blocks and by ``make
+flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``build/flow``.
+
+The sequencer meets timing at 200 MHz with a 5 % derate: 0.408 ns of setup slack at the slow
+corner (1.08 V, 125 C) and 0.074 ns of hold slack at the fast corner (1.32 V, -40 C), routed with
+no violation (``flow`` bench, commit 478c94d).
