@@ -56,9 +56,9 @@ use the cells of the signoff netlist, so the drawn blocks come from their extrac
      - two short writes (5 and 8 ns) in each range on the whole write path, where the line through
        the two discharges reaches zero
    * - timing noise
-     - ``noise.sp``
+     - ``noise.sp``, which runs the ``noise`` bench's own deck (``benches/noise.sp``)
      - .noise of the current into a pinned hold node in each range and of the follower, an
-       estimate like the ``noise`` bench
+       estimate
 
 We measure the capacitance with the switch conducting because node A follows the hold node during a
 write through the switch's output conductance, so part of node A's capacitance appears on the hold

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 TOP_LEVEL = ROOT / "spice" / "ringstore.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
+NOISE_DECK = ROOT / "benches" / "noise.sp"
 NS = 1e-9
 
 # intervals of the comparison run, middle first: the first write after a range change reads a
@@ -43,7 +44,7 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.names = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
                       "STDCELLS": str(stdcells()), "TOP": str(self.folder / "top.spice"),
-                      "FIXTURE": str(FIXTURE), "VDD": f"{vdd:g}"}
+                      "FIXTURE": str(FIXTURE), "NOISE_DECK": str(NOISE_DECK), "VDD": f"{vdd:g}"}
         top_level(TOP_LEVEL, self.folder / "top.spice")
         check_single_definitions([netlist, self.folder / "top.spice", stdcells()])
 
