@@ -400,7 +400,8 @@ held node drifts up by about 0.1 mV per microsecond at tt, so a channel read lat
 less.
 
 Every reading carries a fixed pedestal. After RRST falls the read bus floats and OUT climbs at 2.3
-to 2.9 mV/ns, and the reset sample, taken one period later, sits 14 to 18 mV up that ramp. The
+to 2.9 mV/ns, and the reset sample, taken one period later, sits 14 to 18 mV up that ramp (``settle``
+at tt and fs_hot_low, extracted, commit 8948a63). The
 pedestal is the same in every read of a corner, because the sequencer takes every strobe from the
 same clock, so it shows up as an offset of the transfer and not as a gain or linearity error.
 
@@ -414,7 +415,8 @@ Transfer and DNL
 The model gives the transfer in 0.1 ns steps over both ranges. At tt the slopes are 13.05 mV/ns
 (range 1) and 7.46 mV/ns (range 2) at OUT, the largest deviation from the line is 1.4 ps and
 3.9 ps, and the DNL is under 0.001 LSB of 0.1 ns. The switching offset (the intercept in time) is
-37 ps and 115 ps. The records of every corner are in ``doc/model_records.rst``.
+37 ps and 115 ps. These are the model's figures from ``make model-records`` on commit 478c94d, and
+the records of every corner are in ``doc/model_records.rst``.
 
 .. image:: model_transfer.png
 

@@ -7,7 +7,8 @@ corner, the control sequences, the CPU time of the longest run) and reported fau
 show. A second reading of the plan added cases C1 and C2, and the review of the first landing
 added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequencer's part of the
 plan was reviewed on its own, edge by edge (S1 to S5). F1 was found by the sequencer's bench and F2
-by the first clean-clone run with the sequencer co-simulated. The table keeps each finding, the fix
+by the first clean-clone run with the sequencer co-simulated. F3 was seen in the waveforms of that
+bench once it ran at every corner. The table keeps each finding, the fix
 that went into the plan or the design, and the bench or run that covers it now.
 
 .. list-table::
@@ -111,7 +112,7 @@ that went into the plan or the design, and the bench or run that covers it now.
      - Closed. ``rtl/sequencer.sv`` runs on the 5 ns clock with every control change on a clock
        edge (CLR on a falling one), and the ``flow`` bench constrains it to that period with input
        and output delays. Routed with no violation, with 0.408 ns of setup slack at slow and
-       0.074 ns of hold slack at fast (5 % derate).
+       0.074 ns of hold slack at fast (5 % derate), in the clean-clone run of commit 478c94d.
    * - D1
      - OUT at the end of a 20 ns RRST was 0.6 mV lower after a read than after idle, so in every
        ``spread`` sample the channel read first read 0.6 to 1.2 mV high.
@@ -197,7 +198,8 @@ that went into the plan or the design, and the bench or run that covers it now.
      - minor
      - CLR comes from a falling-edge flip-flop at START + 22.5 ns and + 37.5 ns.
      - ``seq`` checks the CLR edges in every case, and the ``flow`` bench times the half-period
-       path into that flip-flop (1.18 ns of setup slack at slow).
+       path into that flip-flop with every other setup path (worst slack 0.408 ns at slow, and
+       1.84 ns of reset recovery on the CLR flip-flop, clean-clone run of commit 478c94d).
    * - S5
      - RUN low only froze the pointer, so the next slot discharged the same unread channel again.
      - minor
@@ -209,7 +211,7 @@ that went into the plan or the design, and the bench or run that covers it now.
        SAMPLE_SIGNAL at 4520 ns. RANGE switches the range leg in ``isrc``.
      - minor
      - RANGE changes only at an edge -1 without a write while no readout runs. A user changes the
-       range by holding RUN low for one slot.
+       range by holding RUN low for one slot (``doc/failures/range_during_readout.rst``).
      - ``seq`` cases ``range`` and ``random1`` to ``random3``; ``whole`` holds RUN low for the range
        change. Met.
    * - F2
@@ -220,3 +222,13 @@ that went into the plan or the design, and the bench or run that covers it now.
      - CLR and PRE leave the co-simulation inverted and pass an inverting bridge, so they start at
        VDD as after reset (``doc/failures/cosim_operating_point.rst``).
      - ``whole`` at every corner.
+   * - F3
+     - In the co-simulated ``whole`` bench the first readout after power-up takes its reset level
+       0.5 to 0.6 mV higher than every later one (tt and ss_cold, extracted core, clean-clone run of
+       commit 950206b), and the next three reads of that readout come down to the steady level
+       over about 300 ns. Later readouts agree within 0.02 mV although REN is off between them, so
+       the cause is something that settles once after power-up, not the REN lead.
+     - minor
+     - None yet, and no row fails: 0.6 mV is 0.05 ns in range 1 and reaches only the first
+       readout after the supplies come up. Not traced further.
+     - ``whole`` waveforms (reset sample at each SAMPLE_RESET). Open.

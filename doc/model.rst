@@ -63,7 +63,8 @@ use the cells of the signoff netlist, so the drawn blocks come from their extrac
 We measure the capacitance with the switch conducting because node A follows the hold node during a
 write through the switch's output conductance, so part of node A's capacitance appears on the hold
 node. At tt that adds about 8 fF to the idle value, 0.4 % of the slope. A probe with the idle
-capacitance read 0.7 % high at tt.
+capacitance read 0.7 % high at tt. Both figures come from hand runs of ``hold.sp`` while the bench
+was written, which were not kept.
 
 Comparison with the transistors
 -------------------------------
@@ -81,7 +82,8 @@ One corner takes about 2 minutes on one core. Each deck's log is checked, and th
 non-zero when a simulation fails or a figure cannot be computed.
 
 The last table of the records below gives both slopes at every corner. The model reads 0.02 to
-0.35 % high, against the 1 % of the row. In a probe run at tt that also saved the hold node, the
+0.35 % high, against the 1 % of the row. In a hand run of ``compare.sp`` at tt that also saved the
+hold node (not kept), the
 node discharged about 0.1 % more slowly than the model's current over capacitance, and the gain
 from the hold node to OUT was 0.981 against 0.982 in the read block, which starts every node
 fresh. We have not traced either difference further.

@@ -90,8 +90,8 @@ from the external IREF through mirrors, so no block is self-biased.
 
 The core runs on VDD (1.08 to 1.32 V) with sg13_lv devices. The follower and its bias run on VDDR
 (3.0 to 3.6 V) with sg13_hv devices. The current source is built from 2 uA units, 14 of them
-(28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.1 and 7.5 mV/ns at OUT,
-5 % under the design's 14.0 and 8.0 mV/ns at the hold node times a read gain of 0.98, because the
+(28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.1 and 7.5 mV/ns at OUT
+(`linearity` and `whole`, extracted core, the clean-clone run of 478c94d above), 5 % under the design's 14.0 and 8.0 mV/ns at the hold node times a read gain of 0.98, because the
 drawn hold wiring adds about 0.13 pF to each 2.0 pF node. The kit's capacitor corners move both
 slopes by about 10 %.
 
@@ -110,7 +110,7 @@ from the bench, so the function row covers the logic at every corner. Its own be
 random and directed sequences through an event model of the core built on the numpy model, and an
 Icarus test checks that no output is unknown after reset. The kit's stock OpenROAD flow places and
 routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flow`): 1,661 cells with 191 flip-flops on a
-240 x 240 um die.
+240 x 240 um die (`flow` bench in the same run).
 
 ![OUT over the whole bench at tt](doc/whole_out_tt.png)
 
