@@ -31,7 +31,7 @@ Ports
      - high lets the converter write one channel a slot
    * - RANGE_SEL
      - in
-     - the range wanted, passed to RANGE while writing is stopped
+     - the range wanted, passed to RANGE at an edge -1 that starts no write, outside a readout
    * - READ_REQ
      - in
      - a level: finish the slot, stop writing, read every finished result, resume
@@ -43,7 +43,7 @@ Ports
      - precharge and write select of each channel
    * - RSEL[7:0], RRST, REN
      - out
-     - read select, read-bus reset and buffer enable
+     - read select, read-bus reset (high whenever no read slot runs) and buffer enable
    * - READ_CH[2:0], READ_BX[11:0], READ_RANGE
      - out
      - the channel on OUT, its BX number and the range it was written in
@@ -52,10 +52,10 @@ Ports
      - strobes for the ADC, which samples OUT at their rising edges
    * - BUSY
      - out
-     - high from a read request until writing resumes
+     - high from a read request until the first edge -1 after REN falls
    * - BX_ERROR
      - out
-     - one period high after a BX at a wrong phase
+     - one period high after a BX at a wrong phase, or after an edge where a BX was due and none came
 
 Write slot
 ----------
@@ -118,20 +118,22 @@ Readout
 -------
 
 READ_REQ is a level. BUSY rises at the first edge that samples it, the slot in progress finishes,
-and writing stops at the next edge -1, where REN rises. Twenty periods later the first read slot
-begins. Each read slot lasts 22 periods and reads one channel. The slots follow each other from the
-oldest result to the newest, and READ_CH, READ_BX and READ_RANGE change when RRST rises. One
-character is 2.5 ns below, and periods are counted from the edge that raises RRST.
+and writing stops at the next edge -1, where REN rises. RRST is already high there, since it is
+high whenever no read slot runs, so the buffer comes up onto a bus held at VDD. Twenty periods
+later the first read slot begins. Each read slot lasts 22 periods and reads one channel. The slots
+follow each other from the oldest result to the newest, and READ_CH, READ_BX and READ_RANGE change
+at the edge that starts a slot. One character is 2.5 ns below, and periods are counted from that
+edge. The drawing shows the last read of a readout.
 
 ::
 
-   period        0   2   4   6   8   10  12  14  16  18  20  22
-   REN       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   RRST      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾
-   SAMPLE_R  ________________________/‾\_________________________
-   RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
-   SAMPLE_S  ____________________________________________/‾\_____
-   PRE k     ________________________________________________/‾‾‾
+   period        0   2   4   6   8   10  12  14  16  18  20  22  24
+   REN       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__
+   RRST      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
+   SAMPLE_R  ______________________/‾\____________________________
+   RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
+   SAMPLE_S  ____________________________________________/‾\______
+   PRE k     ________________________________________________/‾‾‾‾
 
 .. list-table::
    :header-rows: 1
@@ -139,12 +141,12 @@ character is 2.5 ns below, and periods are counted from the edge that raises RRS
    * - period
      - change
    * - 0
-     - RRST rises and the read tags show channel k
+     - the read tags show channel k, with RRST already high
    * - 9
-     - RRST falls after 45 ns, when OUT is within 0.1 mV of the reset level even after a
-       full-scale or over-range read
+     - SAMPLE_RESET rises for one period, 45 ns after RRST took the bus, when OUT is within 0.1 mV
+       of the reset level even after a full-scale or over-range read
    * - 10
-     - SAMPLE_RESET rises for one period
+     - RRST falls
    * - 11
      - RSEL_k rises
    * - 20
@@ -152,38 +154,79 @@ character is 2.5 ns below, and periods are counted from the edge that raises RRS
    * - 21
      - RSEL_k falls
    * - 22
-     - PRE_k rises with the next slot's RRST, or REN falls after the last read
+     - PRE_k and RRST rise, and the next read slot starts here
+   * - 23
+     - REN falls, after the last read only
 
-Each strobe rises one edge clear of every switch edge, RRST and RSEL are never high together, and
-RSEL is never high across an edge of REN. A read is destructive, so each result is read exactly
-once. A readout of seven results takes 174 periods (0.87 us).
+The reset level is sampled while RRST still holds the bus. Once released, the bus floats under the
+follower's gate: the reset switch's turn-off charge kicks it, the follower's gate capacitance
+bootstraps the kick, and OUT creeps for tens of nanoseconds (``doc/failures/reset_sample.rst``).
+Sampled one edge before the release, the reset level is flat, and what the kick leaves on the bus is
+shared into the 2 pF hold node when RSEL closes.
 
-After the last read, writing resumes at the next edge -1 on the channel after the newest write.
-That channel has been precharged since the newest write began, which is at least a whole slot.
-BUSY falls at that edge. If READ_REQ is still high, BUSY rises again at the next edge, so the
-sequencer writes one slot between readouts.
+The read-slot edges are localparams of ``rtl/sequencer.sv``, and ``ringstore/seqcheck.py`` holds
+the same numbers, from which the checker and the bench take all their read-side timing. A change
+of the slot is made in both files.
+
+Each strobe rises one edge clear of every switch edge, and the ADC samples OUT at that rising edge.
+A strobe falls with the next switch edge, which does not matter to the ADC. RRST and RSEL are never
+high together, and
+RSEL is never high across an edge of REN. RRST rises one edge after RSEL falls, so the bus reset and
+a hold node are never connected, and REN falls one edge after that, two after the last RSEL falls.
+REN therefore never moves while the bus floats. When it did, OUT pulled low by the idle buffer
+dragged the floating bus below ground through the follower's gate capacitance, and the next REN
+rise kicked it above VDD and disturbed every held node. A read is destructive, so each result is
+read exactly once. REN stays high for 20 + 22n + 1 periods for n results, 175 periods (0.875 us)
+for seven.
+
+BUSY falls at the first edge -1 after REN falls, whether or not RUN is high. If RUN is high,
+writing resumes at that same edge on the channel after the newest write. That channel has been
+precharged since the newest write began, which is at least a whole slot. If RUN is low, BUSY still
+falls there and writing waits for RUN. If READ_REQ is still high when BUSY falls, BUSY rises again
+at the next edge, so the sequencer writes one slot between readouts. A request with no result to
+read is served without REN, and BUSY falls at the second edge -1 after it.
 
 RUN low stops writing as a request does. From the next edge -1, CLR stays high and no PRE is
-raised until writing resumes. RANGE follows RANGE_SEL at an edge -1 without a write and outside a
-readout, so each write has the range it was started with, and READ_RANGE returns it. RANGE switches
-the range leg of ``isrc``, which also biases the read follower, so it holds still during a readout
-where its edge could meet a strobe.
+raised until writing resumes.
+
+Range
+-----
+
+RANGE switches the range leg of ``isrc``, which disturbs the current source for tens of nanoseconds
+and also biases the read follower. RANGE therefore takes RANGE_SEL only at an edge -1 that starts no
+write and is outside a readout (the edge where REN rises counts as outside), and the next edge -1
+starts no write either, so the first write after a change comes two slots later, 105 ns after
+RANGE moved. One slot was not enough: at ff_hot the first write 55 ns after the leg turned on read
+0.10 mV more than a settled one, against 0.003 mV two slots after it (``rangestep`` bench). Each
+write keeps the range it was started with, which READ_RANGE returns.
+
+After reset, RANGE takes RANGE_SEL at the first edge -1, and neither that edge nor the next starts
+a write, so the first write comes two slots later. With RANGE_SEL high through reset, the first write
+is therefore already in range 2. Later changes need an edge -1 without a write, so with RUN high and
+no request RANGE_SEL is passed on at the next readout or RUN-low slot, and the sequencer then waits
+one more slot whatever RUN does.
 
 Reset and BX
 ------------
 
-After reset every PRE is high, WSEL and RSEL are low, CLR is high, REN and RRST are low, the write
+After reset every PRE is high, WSEL and RSEL are low, CLR and RRST are high, REN is low, the write
 pointer is at channel 0 and the BX count is zero. The logic acts from the third rising edge after
 RST_N goes high. The first BX after that locks the slot counter and is BX number 1, and READ_BX
-counts modulo 4096. Writing starts at the first edge -1 after that BX that is at least the twelfth
-rising edge after RST_N goes high, so never sooner than ten periods after reset is released, and a
-reset pulse shorter than a slot still leaves channel 0 a whole slot of precharge.
+counts modulo 4096. The first edge -1 after that BX takes RANGE, the next waits, and writing
+starts at the one after. The first write is therefore at least 31 periods after RST_N goes high, and
+a reset pulse shorter than a slot still leaves channel 0 a whole slot of precharge.
 
 A BX that comes other than a multiple of ten periods after the previous one raises BX_ERROR for one
-period and re-phases the slot counter. The write of the slot in progress is given up: its PRE rises
-at once and CLR rises at the next falling edge. A BX that is one period late therefore costs one
-result. A stray BX between two regular ones costs two slots, because the write in progress is given
-up and the next regular BX is itself at a wrong phase, so the slot it launches is not written.
+period and re-phases the slot counter. The write of the slot in progress is given up. Its PRE rises
+at once and CLR rises at the next falling edge. A stray BX between two regular ones costs two slots,
+because the write in progress is given up and the next regular BX is itself at a wrong phase, so the
+slot it launches is not written.
+
+A locked slot counter that sees no BX at the edge where one is due raises BX_ERROR for one period,
+gives up the write of that slot in the same way, and still counts the crossing. A dropped BX thus
+costs one result, and every later READ_BX stays aligned with the crossings. A BX that is one period
+late is both a missing BX and a wrong-phase one. It raises BX_ERROR on two edges, costs one result
+and advances the BX count by two.
 
 Verification
 ------------
@@ -202,11 +245,18 @@ channel of its write. READ_CH, READ_BX and READ_RANGE must name that write.
 The replay also checks the rules of this page: every finished result read exactly once and oldest
 first, no PRE raised on a held channel, one WSEL high while CLR is low and WSEL moving only while
 CLR is high, the CLR edges at -2.5, +22.5 and +37.5 ns, the read-slot edges, the REN lead of 20
-periods, writing resumed in round-robin order on a channel precharged for a whole slot, no write
-before a BX or within ten periods of reset release, BX_ERROR exactly on wrong-phase BX, no write at
-an edge -1 that samples RUN low or a pending request, a write at every other edge -1, and RANGE
-following RANGE_SEL only where it may. Each case prints its failures, and the bench prints their sum
-as ``failures``.
+periods, RRST high at every REN edge and whenever REN is low, RRST falling only inside a read slot
+and rising one edge after its RSEL falls, writing resumed in round-robin order on a channel
+precharged for a whole slot, no write before a BX or within ten periods of reset release, the
+reset level sampled while RRST holds the bus at least 45 ns after it took it, BX_ERROR
+exactly on wrong-phase and missing BX, READ_BX counting missing crossings, and no write at an edge
+-1 that samples RUN low or a pending request. A write must start at every other edge -1 except the
+two that follow reset or a change of RANGE, and BUSY must fall at the first edge -1 after REN
+falls, with a write there if RUN is high. RANGE may change only at an edge -1 that starts no write,
+outside a readout, and the edge -1 after a change starts no write either. RANGE must take
+RANGE_SEL at the first edge -1 after reset, which starts no write, and the first write after reset must have the range that RANGE_SEL selected at reset release
+if it held still until then. Each case prints its failures, and the bench prints their sum as
+``failures``.
 
 .. list-table::
    :header-rows: 1
@@ -243,12 +293,55 @@ as ``failures``.
      - random intervals (a fifth without STOP), RUN, requests, range, stray and shifted BX and short
        resets, from seeds 1 to 3
      -
+   * - range_reset
+     - RANGE_SEL high through reset, and again through a reset pulse during a window, so the first
+       writes after each must be in range 2
+     - G4, T4
+   * - bx_drop_one
+     - one BX dropped while writing and one during a readout, with readouts of the writes around them
+     - G5
+   * - bx_drop_two
+     - two BX in a row dropped while writing and two with RUN low, with readouts after each
+     - G5
+   * - readout_resume
+     - readouts of one to seven results with RUN high, so REN falls at every distance before the next
+       edge -1 that a readout can give
+     - G1, G6
+   * - readout_run_low
+     - RUN low from within a readout until after it, and from the slot of the request
+     - G6
+   * - random_drops
+     - as the random cases, with single and double dropped BX, from seed 4
+     - G5
 
 The reset test (``benches/seq/reset_tb.sv``) asserts RST_N from an initial block at t = 0, checks
 every output with ``$isunknown`` after each clock edge while reset is asserted and for 800 periods
 of writing and readout after its release, and prints ``reset_unknowns``. It ends with ``$fatal`` if
 any output was unknown.
 
-The planted fault ``tests/faults/pointer_wraps_at_seven.patch`` makes the write pointer wrap after
-channel 6. Channel 7 is then never written and a stop keeps six results, which the round-robin and
-precharge rules catch in every case.
+Four planted faults in ``tests/faults/`` make the bench fail, and ``tests/test_seq.py`` applies the
+last three to a copy of the RTL and runs the cases that catch them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - fault
+     - caught by
+   * - ``pointer_wraps_at_seven.patch``
+     - the write pointer wraps after channel 6, so channel 7 is never written and a stop keeps six
+       results
+     - round-robin and precharge rules, in every case
+   * - ``range_at_reset.patch``
+     - the quiet count starts at zero after reset, so the first edge -1 after reset writes and RANGE
+       keeps its reset level while every slot writes
+     - first-edge and first-write range rules, range_reset and most other cases
+   * - ``no_missing_bx.patch``
+     - a missing BX is not flagged, so its slot is written without START and later READ_BX are one
+       short
+     - BX_ERROR and READ_BX rules, bx_drop_one, bx_drop_two, late_bx, random1, random3 and
+       random_drops
+   * - ``resume_late.patch``
+     - writing resumes one slot after BUSY falls after a readout, losing a crossing each time
+     - resume rule, readout_resume, readout_run_low, resume_request, range, bx_wrap, bx_drop_one and
+       the random cases

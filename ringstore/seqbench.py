@@ -21,8 +21,8 @@ BENCH = ROOT / "benches" / "seq" / "seq_tb.sv"
 RESET_BENCH = ROOT / "benches" / "seq" / "reset_tb.sv"
 TIMEOUT_S = 120
 
-# long enough for REN's lead and seven read slots after a request
-READOUT_PERIODS = 240
+# long enough for a request to wait out a slot, REN's lead and tail, seven read slots and the resume
+READOUT_PERIODS = seqcheck.REN_LEAD_PERIODS + 7 * seqcheck.READ_LAST + 1 + 4 * seqcheck.SLOT_PERIODS
 
 
 class BenchError(Exception):
@@ -39,6 +39,7 @@ class Builder:
         self.rst_n, self.run, self.range_sel, self.read_req = 0, 1, 0, 0
         self.next_bx = None
         self.extra_bx = False
+        self.dropped = 0
         self.queue = list(intervals or [])
 
     @property
@@ -66,7 +67,10 @@ class Builder:
             edge = self.edge
             bx = 0
             if self.next_bx is not None and edge == self.next_bx:
-                bx = 1
+                if self.dropped:
+                    self.dropped -= 1
+                else:
+                    bx = 1
                 self.next_bx += seqcheck.SLOT_PERIODS
             if self.extra_bx:
                 bx, self.extra_bx = 1, False
@@ -76,6 +80,10 @@ class Builder:
 
     def start_bx(self, delay=0):
         self.next_bx = self.edge + delay
+
+    def drop_bx(self, count=1):
+        """Leave out the next count BX of the stream."""
+        self.dropped = count
 
     def phase(self):
         """Edges since the last BX of the stream, modulo a slot."""
@@ -244,8 +252,104 @@ def case_range():
     return bench.stimulus()
 
 
-def case_random(seed, periods=2500):
-    """Random intervals, RUN changes, read requests, range changes, stray BX and short resets."""
+def case_range_reset():
+    """RANGE_SEL high through reset, so the first writes must be in range 2, then a reset pulse in range 2."""
+    bench = Builder(19, [30.0, 12.0, None, 33.0, 24.0])
+    bench.range_sel = 1
+    bench.reset(4)
+    bench.start_bx(4)
+    bench.step(70)
+    bench.flush()
+    bench.step(40)
+    bench.step_to_phase(3)
+    bench.reset(2)
+    bench.step(70)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_bx_drop_one():
+    """One BX dropped while writing, then one during a readout, with readouts after each."""
+    bench = Builder(20)
+    bench.reset(4)
+    bench.start_bx(3)
+    bench.step(45)
+    bench.drop_bx()
+    bench.step(55)
+    bench.request(1)
+    bench.step(40)
+    bench.drop_bx()
+    bench.step(200)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_bx_drop_two():
+    """Two BX in a row dropped while writing, then two with RUN low, with readouts after each."""
+    bench = Builder(21)
+    bench.reset(4)
+    bench.start_bx(8)
+    bench.step(55)
+    bench.drop_bx(2)
+    bench.step(60)
+    bench.flush()
+    bench.step(40)
+    bench.run = 0
+    bench.drop_bx(2)
+    bench.step(35)
+    bench.run = 1
+    bench.step(50)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_readout_resume():
+    """Readouts of one to seven results, each followed by RUN high, so REN falls at every distance
+    from the next edge -1 that a readout can give."""
+    bench = Builder(22)
+    bench.reset(4)
+    bench.start_bx(5)
+    slot = seqcheck.SLOT_PERIODS
+
+    # the first edge -1 after reset only takes RANGE
+    write = bench.next_bx + 2 * slot - 1
+    for results in range(1, 8):
+        stop = write + results * slot
+        bench.step(stop - slot + results - bench.edge)
+        bench.request(1)
+        ren_fall = stop + seqcheck.REN_LEAD_PERIODS + (results - 1) * seqcheck.READ_LAST + seqcheck.REN_FALL
+        write = ren_fall + slot - (ren_fall - stop) % slot
+        bench.step(write - bench.edge)
+    bench.step(3 * slot)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_readout_run_low():
+    """RUN low from within a readout to after it, and from the slot of the request."""
+    bench = Builder(23)
+    bench.reset(4)
+    bench.start_bx(9)
+    for results in (1, 3, 6):
+        bench.step(20 + results * seqcheck.SLOT_PERIODS)
+        bench.request(2)
+        bench.step(30)
+        bench.run = 0
+        bench.step(seqcheck.REN_LEAD_PERIODS + (results + 1) * seqcheck.READ_LAST + 3 * seqcheck.SLOT_PERIODS)
+        bench.run = 1
+    bench.step(45)
+    bench.run = 0
+    bench.request(2)
+    bench.step(80)
+    bench.run = 1
+    bench.step(30)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_random(seed, periods=2500, drop_rate=0.0):
+    """Random intervals, RUN changes, read requests, range changes, stray, shifted and dropped BX and
+    short resets."""
     bench = Builder(seed)
     rng = bench.rng
     bench.reset(4)
@@ -262,6 +366,8 @@ def case_random(seed, periods=2500):
             bench.extra_bx = True
         if rng.random() < 0.001:
             bench.next_bx += rng.randrange(1, 10)
+        if drop_rate and rng.random() < drop_rate:
+            bench.drop_bx(rng.randrange(1, 3))
         if rng.random() < 0.0007:
             bench.reset(rng.randrange(1, 9))
         bench.read_req = int(request_left > 0)
@@ -296,6 +402,12 @@ CASES = {
     "random1": lambda: case_random(1),
     "random2": lambda: case_random(2),
     "random3": lambda: case_random(3),
+    "range_reset": case_range_reset,
+    "bx_drop_one": case_bx_drop_one,
+    "bx_drop_two": case_bx_drop_two,
+    "readout_resume": case_readout_resume,
+    "readout_run_low": case_readout_run_low,
+    "random_drops": lambda: case_random(4, drop_rate=0.004),
 }
 
 

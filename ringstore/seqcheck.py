@@ -21,7 +21,21 @@ CLR_RISE_PS = {0: 22500, 1: 37500}
 RELEASE_EDGES = 2
 WAKE_PERIODS = 10
 
-REN_LEAD_PS = 100000
+# the range leg disturbs the source after it switches, so the first write after reset's first edge
+# -1, where RANGE is taken, and after every change of RANGE comes two slots later
+RANGE_QUIET_SLOTS = 2
+
+# Read slot in periods from the edge that starts it, as in the localparams of rtl/sequencer.sv. The
+# checker and the bench take every read-side expectation from these.
+REN_LEAD_PERIODS = 20
+SAMPLE_RESET_AT = 9
+RRST_FALL = 10
+RSEL_RISE = 11
+SAMPLE_SIGNAL_AT = 20
+RSEL_FALL = 21
+READ_LAST = 22
+REN_FALL = READ_LAST + 1
+
 RRST_MIN_PS = 45000
 PRECHARGE_MIN_PS = SLOT_PERIODS * PERIOD_PS
 
@@ -184,15 +198,17 @@ class Edges:
         self.active = [False] * count
         self.slot = [False] * count
         self.wrong = [False] * count
+        self.missing = [False] * count
+        self.first_slot = [False] * count
         self.number = [None] * count
         self.epoch = [0] * count
-        release, last_bx, bx_count, epoch = None, None, 0, 0
+        release, last_bx, bx_count, epoch, slot_seen = None, None, 0, 0, False
         for edge in range(1, count):
             rst_n, bx = rows[edge][0], rows[edge][1]
             if not rst_n:
                 if release is not None or edge == 1:
                     epoch += 1
-                release, last_bx, bx_count = None, None, 0
+                release, last_bx, bx_count, slot_seen = None, None, 0, False
                 self.epoch[edge] = epoch
                 continue
             if release is None:
@@ -204,11 +220,19 @@ class Edges:
             self.active[edge] = True
             since = None if last_bx is None else edge - last_bx
             self.slot[edge] = since is not None and since % SLOT_PERIODS == SLOT_PERIODS - 1 and not bx
+            self.first_slot[edge] = self.slot[edge] and not slot_seen
+            slot_seen = slot_seen or self.slot[edge]
             if bx:
                 self.wrong[edge] = since is not None and since % SLOT_PERIODS != 0
+                last_bx = edge
+            else:
+                self.missing[edge] = since is not None and since % SLOT_PERIODS == 0
+            if bx or self.missing[edge]:
                 bx_count += 1
                 self.number[edge] = bx_count % BX_MODULO
-                last_bx = edge
+
+    def error(self, edge):
+        return self.wrong[edge] or self.missing[edge]
 
 
 class Replay:
@@ -261,8 +285,8 @@ class Replay:
                 interval = self.stimulus.intervals[edge]
                 if interval is not None:
                     events.append((start + round(interval * 1000), 4, "stop", edge))
-            if edge and self.edges.wrong[edge]:
-                events.append((edge * PERIOD_PS, 1, "wrong", edge))
+            if edge and self.edges.error(edge):
+                events.append((edge * PERIOD_PS, 1, "error", edge))
         for index, (time, values) in enumerate(log.records):
             events.append((time, 2, "record", index))
         events.sort()
@@ -276,11 +300,12 @@ class Replay:
             elif kind == "stop":
                 if self.q:
                     self.end_q(time, by_clr=False)
-            elif kind == "wrong":
-                self.on_wrong(time, data)
+            elif kind == "error":
+                self.on_error(time, data)
             elif kind == "reset":
                 self.check_reset(time)
         self.sweep_edges()
+        self.check_range()
         self.check_strobes()
         self.finish()
         return self.result
@@ -312,6 +337,7 @@ class Replay:
         self.reset_strobe = None
         self.switch_times = []
         self.strobe_times = []
+        self.range_changes = []
 
     # OUT
     def out_at(self, time):
@@ -344,10 +370,11 @@ class Replay:
         return level
 
     # events
-    def on_wrong(self, time, edge):
+    def on_error(self, time, edge):
         write = self.write
         if write and not write.given_up and write.slot_edge < edge <= write.slot_edge + SLOT_PERIODS:
-            write.given_up = f"BX at a wrong phase at {time / 1000:.1f} ns"
+            what = "at a wrong phase" if self.edges.wrong[edge] else "missing"
+            write.given_up = f"BX {what} at {time / 1000:.1f} ns"
             write.gone_ps = time
 
     def on_start(self, time, edge):
@@ -391,6 +418,7 @@ class Replay:
         self.state = state
         if old is None:
             self.pre_since = [0 if state["PRE"] >> k & 1 else None for k in range(8)]
+            self.rrst_rise = time if state["RRST"] else None
             self.check_levels(time, state)
             return
         changed = {name for name in FIELDS if state[name] != old[name]}
@@ -434,6 +462,8 @@ class Replay:
             self.on_pre(time, old, state, changed, rst_n)
 
         # range
+        if "RANGE" in changed:
+            self.range_changes.append((time, rst_n))
         if "RANGE" in changed and rst_n:
             edge = time // PERIOD_PS
             row = self.stimulus.rows[min(edge, len(self.stimulus.rows) - 1)]
@@ -446,6 +476,8 @@ class Replay:
         if "REN" in changed:
             if old["RSEL"] or state["RSEL"]:
                 self.fail(time, "RSEL high across a REN edge")
+            if not old["RRST"] or not state["RRST"]:
+                self.fail(time, "REN moved with RRST low")
             if state["REN"]:
                 self.ren_rise = time
                 if not old["BUSY"]:
@@ -455,10 +487,19 @@ class Replay:
         if "RRST" in changed:
             if state["RRST"]:
                 self.rrst_rise = time
-                if not old["REN"] or self.ren_rise is None or time - self.ren_rise < REN_LEAD_PS:
-                    self.fail(time, "RRST rose less than 20 periods after REN")
+                read = self.rsel_fall is not None and self.rrst_fall is not None \
+                    and self.rsel_fall > self.rrst_fall
+                if not read or time - self.rsel_fall != (READ_LAST - RSEL_FALL) * PERIOD_PS:
+                    self.fail(time, f"RRST rose other than {READ_LAST - RSEL_FALL} period(s) after the "
+                                    f"read's RSEL fell")
             else:
                 self.rrst_fall = time
+                if self.reset_strobe is None or time - self.reset_strobe[0] != (RRST_FALL - SAMPLE_RESET_AT) * PERIOD_PS:
+                    self.fail(time, f"RRST fell other than {RRST_FALL - SAMPLE_RESET_AT} period(s) after SAMPLE_RESET")
+                if not old["REN"] or not state["REN"] or self.ren_rise is None \
+                        or time - self.ren_rise < (REN_LEAD_PERIODS + RRST_FALL) * PERIOD_PS:
+                    self.fail(time, f"RRST fell outside a read slot starting at least {REN_LEAD_PERIODS} "
+                                    f"periods after REN rose")
                 if self.rrst_rise is None or time - self.rrst_rise < RRST_MIN_PS:
                     self.fail(time, "RRST shorter than 45 ns")
         if "RSEL" in changed:
@@ -472,7 +513,7 @@ class Replay:
             self.on_signal_strobe(time, state)
 
     def check_reset(self, time):
-        expected = {"PRE": 0xFF, "WSEL": 0, "RSEL": 0, "CLR": 1, "REN": 0, "RRST": 0}
+        expected = {"PRE": 0xFF, "WSEL": 0, "RSEL": 0, "CLR": 1, "REN": 0, "RRST": 1}
         wrong = [name for name, value in expected.items() if self.state[name] != value]
         if wrong:
             self.result.fail(time, f"in reset {', '.join(wrong)} not at the reset level")
@@ -486,6 +527,8 @@ class Replay:
             self.fail(time, f"RSEL {state['RSEL']:08b} has more than one channel")
         if state["RRST"] and state["RSEL"]:
             self.fail(time, "RRST and RSEL high together")
+        if not state["RRST"] and not state["REN"]:
+            self.fail(time, "RRST low outside a readout")
         if state["RSEL"] & state["PRE"]:
             self.fail(time, "a channel is read while it is precharged")
 
@@ -543,9 +586,9 @@ class Replay:
         if not rst_n:
             return
         if write.given_up:
-            wrong = [edge for edge in range(write.slot_edge + 1, write.slot_edge + SLOT_PERIODS + 1)
-                     if edge < len(self.edges.wrong) and self.edges.wrong[edge]]
-            if wrong and time == wrong[0] * PERIOD_PS + HALF_PS:
+            errors = [edge for edge in range(write.slot_edge + 1, write.slot_edge + SLOT_PERIODS + 1)
+                      if edge < len(self.edges.wrong) and self.edges.error(edge)]
+            if errors and time == errors[0] * PERIOD_PS + HALF_PS:
                 return
         expected = (write.slot_edge + 1) * PERIOD_PS + CLR_RISE_PS[write.range_]
         if time != expected:
@@ -607,15 +650,18 @@ class Replay:
                 self.level[channel] = math.nan
                 if self.held[channel] is not None and self.held[channel].reads:
                     self.held[channel] = None
-                if self.signal_strobe is None or self.signal_strobe != time - PERIOD_PS:
-                    self.fail(time, f"RSEL{channel} fell without SAMPLE_SIGNAL one edge before")
+                if self.signal_strobe is None \
+                        or time - self.signal_strobe != (RSEL_FALL - SAMPLE_SIGNAL_AT) * PERIOD_PS:
+                    self.fail(time, f"RSEL{channel} fell without SAMPLE_SIGNAL "
+                                    f"{RSEL_FALL - SAMPLE_SIGNAL_AT} period(s) before")
 
     def on_reset_strobe(self, time, state):
+        """The reset level is sampled while RRST still holds the bus, once OUT has settled on it."""
         self.strobe_times.append(time)
-        if state["RSEL"] or state["RRST"] or not state["REN"]:
-            self.fail(time, "SAMPLE_RESET with the bus not at its reset level")
-        if self.rrst_fall is None or time - self.rrst_fall != PERIOD_PS:
-            self.fail(time, "SAMPLE_RESET not one edge after RRST fell")
+        if state["RSEL"] or not state["RRST"] or not state["REN"]:
+            self.fail(time, "SAMPLE_RESET with the bus not held at its reset level")
+        if self.rrst_rise is None or time - self.rrst_rise < RRST_MIN_PS:
+            self.fail(time, "SAMPLE_RESET less than 45 ns after RRST took the bus")
         self.reset_strobe = (time, self.out_at(time))
 
     def on_signal_strobe(self, time, state):
@@ -626,8 +672,10 @@ class Replay:
         if channel is None:
             self.fail(time, "SAMPLE_SIGNAL with no single RSEL high")
             return
-        if reset_strobe is None or self.rsel_rise is None or self.rsel_rise - reset_strobe[0] != PERIOD_PS:
-            self.fail(time, "SAMPLE_SIGNAL without SAMPLE_RESET one edge before RSEL rose")
+        if reset_strobe is None or self.rsel_rise is None \
+                or self.rsel_rise - reset_strobe[0] != (RSEL_RISE - SAMPLE_RESET_AT) * PERIOD_PS:
+            self.fail(time, f"SAMPLE_SIGNAL without SAMPLE_RESET {RSEL_RISE - SAMPLE_RESET_AT} period(s) "
+                            f"before RSEL rose")
             return
         write = self.rsel_write
         volts = reset_strobe[1] - self.out_at(time)
@@ -668,23 +716,24 @@ class Replay:
                 and write.start_ps < self.ren_rise]
         for write in left:
             self.fail(time, f"the readout ended with the result on channel {write.channel} unread")
-        if self.rsel_fall is None or time - self.rsel_fall != PERIOD_PS:
-            self.fail(time, "REN fell other than one period after the last RSEL fell")
+        if self.rsel_fall is None or time - self.rsel_fall != (REN_FALL - RSEL_FALL) * PERIOD_PS:
+            self.fail(time, f"REN fell other than {REN_FALL - RSEL_FALL} periods after the last RSEL fell")
 
     # edge by edge
     def sweep_edges(self):
         edges, rows = self.edges, self.stimulus.rows
         starts = {write.slot_edge for write in self.writes}
-        idle_slots, busy_rise = 0, None
+        idle_slots, busy_rise, ren_fall, quiet_left = 0, None, None, 0
         for edge in range(1, len(rows)):
             time = edge * PERIOD_PS
             before, after = self.before(time), self.after(time)
             if not edges.active[edge]:
                 if rows[edge][0] and (after["BX_ERROR"] or after["BUSY"]):
                     self.fail(time, "BX_ERROR or BUSY high before reset release has passed")
+                busy_rise, ren_fall = None, None
                 continue
-            if after["BX_ERROR"] != edges.wrong[edge]:
-                self.fail(time, "BX_ERROR is not exactly the wrong-phase BX")
+            if after["BX_ERROR"] != edges.error(edge):
+                self.fail(time, "BX_ERROR is not exactly a wrong-phase or missing BX")
             request = rows[edge][4]
             if request and not before["BUSY"] and not after["BUSY"]:
                 self.fail(time, "READ_REQ did not raise BUSY")
@@ -697,11 +746,31 @@ class Replay:
                     self.fail(time, "BUSY fell with results unread")
                 if not edges.slot[edge]:
                     self.fail(time, "BUSY fell off a slot edge")
+
+            # resume after a readout, whatever RUN is
+            if ren_fall is not None and edges.slot[edge]:
+                if not (before["BUSY"] and not after["BUSY"]):
+                    self.fail(time, "BUSY did not fall at the first edge -1 after REN fell")
+                if rows[edge][2] and edge not in starts:
+                    self.fail(time, "writing did not resume at the first edge -1 after REN fell")
+                ren_fall = None
+            if before["REN"] and not after["REN"]:
+                ren_fall = edge
             if not edges.slot[edge]:
                 continue
 
             # slot edge
-            if edge not in starts and not before["REN"] and after["RANGE"] != rows[edge][3]:
+            if edges.first_slot[edge]:
+                if edge in starts:
+                    self.fail(time, "a write started at the first edge -1 after reset, where RANGE is taken")
+                if after["RANGE"] != rows[edge][3]:
+                    self.fail(time, "RANGE did not take RANGE_SEL at the first edge -1 after reset")
+            quiet = edges.first_slot[edge] or before["RANGE"] != after["RANGE"] or quiet_left > 0
+            if edges.first_slot[edge] or before["RANGE"] != after["RANGE"]:
+                quiet_left = RANGE_QUIET_SLOTS - 1
+            elif quiet_left > 0:
+                quiet_left -= 1
+            elif edge not in starts and not before["REN"] and after["RANGE"] != rows[edge][3]:
                 self.fail(time, "RANGE did not follow RANGE_SEL at a slot edge without a write or readout")
             if before["BUSY"] and after["BUSY"] and not before["REN"] and not after["REN"] \
                     and not self.unread_at(time):
@@ -713,10 +782,53 @@ class Replay:
             if (before["BUSY"] and not after["REN"] and self.unread_at(time) and busy_rise is not None
                     and edge - busy_rise > 2 * SLOT_PERIODS):
                 self.fail(time, "a read request waits more than two slots for its readout")
-            awake = edge >= edges.release[edge] + RELEASE_EDGES + WAKE_PERIODS + SLOT_PERIODS
-            if (awake and rows[edge][2] and not before["BUSY"] and not before["REN"]
-                    and edge not in starts):
-                self.fail(time, "no write at a slot edge with RUN high and no request")
+
+            # A write is due at every edge -1 with RUN high, no readout and no request still pending
+            # after the edge, except the two that follow reset or a change of RANGE.
+            due = (not quiet and rows[edge][2] and not before["REN"] and not after["REN"]
+                   and not (before["BUSY"] and after["BUSY"]))
+            if due and edge not in starts:
+                self.fail(time, "no write at an edge -1 with RUN high and no request or readout")
+
+    def check_range(self):
+        """Where RANGE may change, and the range of the first write after each reset."""
+        edges, rows = self.edges, self.stimulus.rows
+        starts = {write.slot_edge for write in self.writes}
+        for time, rst_n in self.range_changes:
+            edge = time // PERIOD_PS
+            if not rst_n or time % PERIOD_PS:
+                continue
+            if edge >= len(rows) or not edges.active[edge] or not edges.slot[edge]:
+                self.fail(time, "RANGE changed off an edge -1")
+            elif edge in starts:
+                self.fail(time, "RANGE changed at an edge that starts a write")
+            if self.before(time)["REN"]:
+                self.fail(time, "RANGE changed during a readout")
+        changes = [time for time, _ in self.range_changes]
+        for write in self.writes:
+            time = write.slot_edge * PERIOD_PS
+            index = bisect_right(changes, time) - 1
+            if index < 0:
+                continue
+            change = changes[index] // PERIOD_PS
+            between = sum(edges.slot[edge] for edge in range(change + 1, write.slot_edge))
+            if between < RANGE_QUIET_SLOTS - 1:
+                self.fail(time, f"a write began {(time - changes[index]) / 1000:.1f} ns after RANGE changed, "
+                                f"at the first edge -1 after it")
+
+        # first write after each release, where RANGE_SEL held still from the release to it
+        firsts = {}
+        for write in self.writes:
+            firsts.setdefault(write.epoch, write)
+        for write in firsts.values():
+            release = edges.release[write.slot_edge]
+            if release is None:
+                continue
+            selected = {rows[edge][3] for edge in range(release, write.slot_edge + 1)}
+            if len(selected) == 1 and write.range_ != rows[release][3]:
+                self.fail(write.slot_edge * PERIOD_PS,
+                          f"the first write after reset is in range {write.range_ + 1} while RANGE_SEL "
+                          f"has selected range {rows[release][3] + 1} since reset release")
 
     def unread_at(self, time):
         """Results finished before time and neither read nor given up by then."""

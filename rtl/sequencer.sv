@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 // Write pointer and readout sequencer of ringstore, on the 200 MHz clock locked to the bunch crossing.
 // BX sets a ten-period slot counter, and in each slot the next channel in round-robin order is written:
@@ -6,6 +6,7 @@
 // (range 1) or 37.5 ns (range 2) after it from a falling-edge flip-flop. A read request or RUN low
 // stops writing at the end of the slot, and a readout then reads every finished result from oldest
 // to newest, precharging each channel after its read and resuming at the channel after the newest.
+// RRST holds the read bus at its reset level whenever no read slot runs.
 module sequencer (
     input  logic        CLK,
     input  logic        RST_N,
@@ -34,17 +35,24 @@ module sequencer (
     localparam logic [3:0] SLOT_EDGE    = 4'd8;   // the edge leaving this phase is the next slot's edge -1
     localparam logic [3:0] CLR_PHASE_R1 = 4'd4;   // falling edge after it: START + 22.5 ns
     localparam logic [3:0] CLR_PHASE_R2 = 4'd7;   // START + 37.5 ns
-    localparam logic [3:0] WAKE_PERIODS = 4'd10;
-    localparam logic [4:0] REN_LEAD     = 5'd20;
+    localparam int         REN_LEAD     = 20;
 
-    // Read slot of 22 periods, counted from the edge that raises RRST. RRST lasts 45 ns, long enough
-    // for OUT to come within 0.1 mV of the reset level after a full-scale or over-range read.
-    localparam int RRST_FALL     = 9;
-    localparam int SAMPLE_RESET_AT  = 10;
-    localparam int RSEL_RISE     = 11;
+    // Read slot, counted from the edge that starts it. RRST is already high there, and the reset level
+    // is sampled 45 ns in, once OUT is within 0.1 mV of it after a full-scale or over-range read. The
+    // sample is taken while RRST still holds the bus: released, the bus floats under the follower's
+    // gate and creeps for tens of ns after the switch's turn-off charge. ringstore.seqcheck keeps the
+    // same numbers for the bench.
+    localparam int SAMPLE_RESET_AT  = 9;
+    localparam int RRST_FALL        = 10;
+    localparam int RSEL_RISE        = 11;
     localparam int SAMPLE_SIGNAL_AT = 20;
-    localparam int RSEL_FALL     = 21;
-    localparam int READ_LAST     = 22;
+    localparam int RSEL_FALL        = 21;
+    localparam int READ_LAST        = 22;
+
+    // RRST returns at READ_LAST, one edge after RSEL falls, so REN waits one more edge to fall with
+    // the bus already held.
+    localparam int REN_FALL         = READ_LAST + 1;
+    localparam int TIMER_BITS       = $clog2((REN_FALL > REN_LEAD ? REN_FALL : REN_LEAD) + 1);
 
     typedef enum logic [1:0] {IDLE, LEAD, READ} mode_t;
 
@@ -62,12 +70,14 @@ module sequencer (
     logic [3:0]  phase;
     logic        locked;
     logic [11:0] bx_count;
-    logic [3:0]  wake;
+    logic [1:0]  quiet;
     logic        bx_wrong;
+    logic        bx_missing;
     logic        slot_edge;
 
-    assign bx_wrong  = BX && locked && phase != SLOT_LAST;
-    assign slot_edge = locked && !BX && phase == SLOT_EDGE;
+    assign bx_wrong   = BX && locked && phase != SLOT_LAST;
+    assign bx_missing = !BX && locked && phase == SLOT_LAST;
+    assign slot_edge  = locked && !BX && phase == SLOT_EDGE;
 
     always_ff @(posedge CLK or negedge rst_n)
         if (!rst_n) begin
@@ -75,17 +85,17 @@ module sequencer (
             locked   <= 1'b0;
             bx_count <= '0;
             BX_ERROR <= 1'b0;
-            wake     <= '0;
         end else begin
-            BX_ERROR <= bx_wrong;
+            BX_ERROR <= bx_wrong || bx_missing;
             if (BX) begin
                 phase    <= '0;
                 locked   <= 1'b1;
                 bx_count <= bx_count + 12'd1;
             end else begin
                 phase <= (phase == SLOT_LAST) ? 4'd0 : phase + 4'd1;
+                // a missing BX still counts its crossing, so later READ_BX stay aligned
+                if (bx_missing) bx_count <= bx_count + 12'd1;
             end
-            if (wake != WAKE_PERIODS) wake <= wake + 4'd1;
         end
 
     // oldest result: the first held channel after the write pointer
@@ -107,14 +117,14 @@ module sequencer (
     logic [11:0] tag_bx [8];
     logic [7:0]  tag_range;
     logic        served;
-    logic [4:0]  timer;
+    logic [TIMER_BITS-1:0] timer;
     logic [2:0]  reading;
     logic        start_write;
     logic [7:0]  held_after_read;
     logic [2:0]  next_pointer;
 
     assign next_pointer    = pointer + 3'd1;
-    assign start_write     = slot_edge && mode == IDLE && wake == WAKE_PERIODS && RUN && (!BUSY || served);
+    assign start_write     = slot_edge && mode == IDLE && quiet == '0 && RUN && (!BUSY || served);
     assign held_after_read = held & ~(8'd1 << reading);
 
     // a held channel is never precharged
@@ -133,9 +143,10 @@ module sequencer (
             timer         <= '0;
             reading       <= '0;
             RANGE         <= 1'b0;
+            quiet         <= 2'd2;
             WSEL          <= '0;
             RSEL          <= '0;
-            RRST          <= 1'b0;
+            RRST          <= 1'b1;
             REN           <= 1'b0;
             READ_CH       <= '0;
             READ_BX       <= '0;
@@ -147,9 +158,9 @@ module sequencer (
             // request
             if (!BUSY && READ_REQ) BUSY <= 1'b1;
 
-            // A BX at the wrong phase ends the write in progress: CLR rises on the next falling edge,
-            // and the channel's result is given up.
-            if (bx_wrong && writing) begin
+            // A BX at a wrong phase, or none where one is due, ends the write in progress. CLR rises
+            // on the next falling edge and the channel's result is given up.
+            if ((bx_wrong || bx_missing) && writing) begin
                 writing       <= 1'b0;
                 held[current] <= 1'b0;
             end
@@ -171,9 +182,16 @@ module sequencer (
             end else if (slot_edge) begin
                 writing <= 1'b0;
                 WSEL    <= '0;
-                // RANGE switches the range leg of isrc, which also biases the read follower, so it
-                // holds still during a readout where its edge could meet an ADC strobe.
-                if (mode == IDLE) RANGE <= RANGE_SEL;
+                // RANGE switches the range leg of isrc, which disturbs the source for about 60 ns
+                // and also biases the read follower. It moves only at an edge -1 that starts no write
+                // and holds still during a readout, and quiet then keeps the next edge -1 from
+                // writing too, so the first write comes two slots after the leg moved.
+                if (mode == IDLE && RANGE != RANGE_SEL) begin
+                    RANGE <= RANGE_SEL;
+                    quiet <= 2'd1;
+                end else if (quiet != '0) begin
+                    quiet <= quiet - 2'd1;
+                end
                 if (mode == IDLE && BUSY) begin
                     if (served) begin
                         BUSY   <= 1'b0;
@@ -191,26 +209,25 @@ module sequencer (
             // readout
             case (mode)
                 LEAD: begin
-                    timer <= timer + 5'd1;
-                    if (timer == REN_LEAD - 5'd1) begin
+                    timer <= timer + 1'b1;
+                    if (int'(timer) == REN_LEAD - 1) begin
                         mode       <= READ;
                         timer      <= '0;
                         reading    <= oldest(held, pointer);
-                        RRST       <= 1'b1;
                         READ_CH    <= oldest(held, pointer);
                         READ_BX    <= tag_bx[oldest(held, pointer)];
                         READ_RANGE <= tag_range[oldest(held, pointer)];
                     end
                 end
                 READ: begin
-                    timer <= timer + 5'd1;
+                    timer <= timer + 1'b1;
                     case (int'(timer) + 1)
-                        RRST_FALL:        RRST <= 1'b0;
                         SAMPLE_RESET_AT:  SAMPLE_RESET <= 1'b1;
-                        RSEL_RISE: begin
+                        RRST_FALL: begin
                             SAMPLE_RESET <= 1'b0;
-                            RSEL         <= 8'd1 << reading;
+                            RRST         <= 1'b0;
                         end
+                        RSEL_RISE:        RSEL <= 8'd1 << reading;
                         SAMPLE_SIGNAL_AT: SAMPLE_SIGNAL <= 1'b1;
                         RSEL_FALL: begin
                             SAMPLE_SIGNAL <= 1'b0;
@@ -218,18 +235,19 @@ module sequencer (
                         end
                         READ_LAST: begin
                             held[reading] <= 1'b0;
-                            timer         <= '0;
+                            RRST          <= 1'b1;
                             if (|held_after_read) begin
+                                timer      <= '0;
                                 reading    <= oldest(held_after_read, pointer);
-                                RRST       <= 1'b1;
                                 READ_CH    <= oldest(held_after_read, pointer);
                                 READ_BX    <= tag_bx[oldest(held_after_read, pointer)];
                                 READ_RANGE <= tag_range[oldest(held_after_read, pointer)];
-                            end else begin
-                                mode   <= IDLE;
-                                REN    <= 1'b0;
-                                served <= 1'b1;
                             end
+                        end
+                        REN_FALL: begin
+                            mode   <= IDLE;
+                            REN    <= 1'b0;
+                            served <= 1'b1;
                         end
                         default: ;
                     endcase

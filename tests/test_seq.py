@@ -1,6 +1,20 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from ringstore import seqbench, seqcheck
+
+FAULTS = Path(__file__).resolve().parent / "faults"
+
+# the cases of the seq bench that catch each planted sequencer fault
+FAULT_CASES = {
+    "range_at_reset": ["range_reset"],
+    "no_missing_bx": ["bx_drop_one", "bx_drop_two"],
+    "resume_late": ["readout_resume", "readout_run_low"],
+}
 
 
 def linear(range_, interval_ns, channel):
@@ -10,11 +24,12 @@ def linear(range_, interval_ns, channel):
 
 
 def three_writes():
-    """Writes at BX 2, 3 and 4 on channels 0 to 2 (no STOP, 5 ns, 10 ns in range 1), then a readout."""
-    bench = seqbench.Builder(0, [7.0, None, 5.0, 10.0])
+    """Writes at BX 4, 5 and 6 on channels 0 to 2 (no STOP, 5 ns, 10 ns in range 1), then a readout.
+    The first edge -1 after reset, before BX 2, only takes RANGE, and the next one waits."""
+    bench = seqbench.Builder(0, [7.0, 2.0, 3.0, None, 5.0, 10.0])
     bench.reset(4)
     bench.start_bx(3)
-    bench.step(40)
+    bench.step(60)
     bench.flush()
     return bench.stimulus()
 
@@ -59,7 +74,7 @@ def test_three_writes_read_back_with_known_readings_and_tags(clean_log):
     result = seqcheck.check(three_writes(), clean_log, linear)
     assert result.failures == []
     assert [read.channel for read in result.reads] == [0, 1, 2]
-    assert [read.read_bx for read in result.reads] == [2, 3, 4]
+    assert [read.read_bx for read in result.reads] == [4, 5, 6]
     assert [read.read_range for read in result.reads] == [0, 0, 0]
     assert [read.volts for read in result.reads] == pytest.approx([0.315, 0.070, 0.140], abs=1e-3)
 
@@ -84,7 +99,17 @@ def test_reset_sampled_before_rrst_ends_carries_the_previous_reading(clean_log):
     second = next(time for time, values in records(clean_log) if time > signal and values["RRST"])
     early = edit(clean_log, second + 10000, second + 15000, {"SAMPLE_RESET": "1"})
     result = seqcheck.check(three_writes(), early, linear)
-    assert any("SAMPLE_RESET with the bus not at its reset level" in failure for failure in result.failures)
+    assert any("SAMPLE_RESET less than 45 ns after RRST took the bus" in failure for failure in result.failures)
+
+
+def test_reset_sampled_after_rrst_lets_the_bus_go_is_caught(clean_log):
+    # the first read's reset strobe moved one period later, onto the floating bus
+    strobe = first_time(clean_log, "SAMPLE_RESET", 1)
+    late = edit(clean_log, strobe, strobe + 5000, {"SAMPLE_RESET": "0"})
+    late = edit(late, strobe + 5000, strobe + 10000, {"SAMPLE_RESET": "1"})
+    result = seqcheck.check(three_writes(), late, linear)
+    assert any("SAMPLE_RESET with the bus not held at its reset level" in failure for failure in result.failures)
+    assert any("RRST fell other than 1 period(s) after SAMPLE_RESET" in failure for failure in result.failures)
 
 
 def test_clr_one_period_early_cuts_the_window_and_is_caught(clean_log):
@@ -96,7 +121,7 @@ def test_clr_one_period_early_cuts_the_window_and_is_caught(clean_log):
     result = seqcheck.check(three_writes(), early, linear)
     assert any("CLR rose 17.5 ns after START in range 1" in failure for failure in result.failures)
     # START follows its edge by 0.5 ns, so the window is 17.0 ns at 14 mV/ns
-    assert any("channel 0 (BX 2) reads 237.868 mV" in failure for failure in result.failures)
+    assert any("channel 0 (BX 4) reads 237.868 mV" in failure for failure in result.failures)
 
 
 def test_pre_on_a_channel_holding_a_result_is_caught(clean_log):
@@ -119,6 +144,39 @@ def test_rrst_with_rsel_and_rsel_across_ren_are_caught(clean_log):
     assert any("RSEL high across a REN edge" in failure for failure in result.failures)
 
 
+def test_rrst_low_while_idle_or_at_a_ren_edge_is_caught(clean_log):
+    # RRST low for 50 ns during the writes, then across REN's rise
+    write = first_time(clean_log, "WSEL", 2)
+    idle = edit(clean_log, write, write + 50000, {"RRST": "0"})
+    result = seqcheck.check(three_writes(), idle, linear)
+    assert any("RRST low outside a readout" in failure for failure in result.failures)
+
+    ren_rise = first_time(clean_log, "REN", 1)
+    across = edit(clean_log, ren_rise - 5000, ren_rise + 5000, {"RRST": "0"})
+    result = seqcheck.check(three_writes(), across, linear)
+    assert any("REN moved with RRST low" in failure for failure in result.failures)
+
+
+def test_ren_falling_with_rrst_is_caught(clean_log):
+    # REN one period early falls together with the last read's RRST
+    ren_rise = first_time(clean_log, "REN", 1)
+    ren_fall = next(time for time, values in records(clean_log) if time > ren_rise and not values["REN"])
+    early = edit(clean_log, ren_fall - 5000, ren_fall, {"REN": "0"})
+    result = seqcheck.check(three_writes(), early, linear)
+    assert any("REN moved with RRST low" in failure for failure in result.failures)
+    assert any("REN fell other than 2 periods after the last RSEL fell" in failure for failure in result.failures)
+
+
+def test_range_change_at_a_write_is_caught(clean_log):
+    # RANGE to range 2 at the edge that starts the write of channel 1, and kept there
+    write = first_time(clean_log, "WSEL", 2)
+    end = records(clean_log)[-1][0] + 5000
+    moved = edit(clean_log, write, end, {"RANGE": "1"})
+    result = seqcheck.check(three_writes(), moved, linear)
+    assert any("RANGE changed at an edge that starts a write" in failure for failure in result.failures)
+    assert any("a write began 0.0 ns after RANGE changed" in failure for failure in result.failures)
+
+
 def test_worst_error_is_the_largest_in_either_order():
     small = seqcheck.Read(0, 0, 0, 1, 0, 0.1002, 0.1000)
     large = seqcheck.Read(0, 1, 1, 2, 0, 0.2993, 0.3000)
@@ -138,6 +196,20 @@ def test_bx_phase_from_the_inputs():
     assert edges.slot[14] and edges.slot[34] and not edges.slot[24] and not edges.slot[27]
     # RST_N rises before edge 3, and the synchroniser holds the logic for two edges
     assert not edges.active[4] and edges.active[5]
+    # the first BX locks the counter, so edge 14 is the first edge -1
+    assert [edge for edge, first in enumerate(edges.first_slot) if first] == [14]
+
+
+def test_missing_bx_is_flagged_and_counted():
+    rows = [(0, 0, 1, 0, 0)] * 3 + [(1, 0, 1, 0, 0)] * 50
+    for edge in (5, 15, 45):
+        rows[edge] = (1, 1, 1, 0, 0)
+    stimulus = seqcheck.Stimulus(rows, {5: None, 15: None, 45: None})
+    edges = seqcheck.Edges(stimulus)
+    assert [edge for edge, missing in enumerate(edges.missing) if missing] == [25, 35]
+    assert not any(edges.wrong)
+    assert [edges.number[edge] for edge in (5, 15, 25, 35, 45)] == [1, 2, 3, 4, 5]
+    assert edges.slot[24] and edges.slot[34] and edges.slot[44]
 
 
 @pytest.mark.parametrize("damage", [
@@ -200,3 +272,41 @@ def test_every_case_ends_stopped_with_time_for_its_last_readout():
         stimulus.validate()
         tail = stimulus.rows[-seqbench.READOUT_PERIODS:]
         assert all(row[2] == 0 and row[4] == 0 for row in tail)
+
+
+def test_read_slot_constants_match_the_rtl():
+    text = (seqbench.ROOT / "rtl" / "sequencer.sv").read_text()
+    found = {name: int(value) for name, value in re.findall(r"localparam int\s+(\w+)\s*=\s*(\d+);", text)}
+    names = ["RRST_FALL", "SAMPLE_RESET_AT", "RSEL_RISE", "SAMPLE_SIGNAL_AT", "RSEL_FALL", "READ_LAST"]
+    assert {name: found.get(name) for name in names} == {name: getattr(seqcheck, name) for name in names}
+    assert found.get("REN_LEAD") == seqcheck.REN_LEAD_PERIODS
+    assert re.search(r"localparam int\s+REN_FALL\s*=\s*READ_LAST \+ 1;", text)
+    assert seqcheck.REN_FALL == seqcheck.READ_LAST + 1
+
+
+def bench_failures(folder, monkeypatch, fault, cases):
+    """Failures of some seq cases on a copy of the RTL, with a fault patch applied or none."""
+    copy = folder / "rtl" / "sequencer.sv"
+    copy.parent.mkdir()
+    shutil.copy(seqbench.ROOT / "rtl" / "sequencer.sv", copy)
+    if fault is not None:
+        patch = FAULTS / f"{fault}.patch"
+        assert patch.read_text().startswith("deliberate test bug")
+        done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    monkeypatch.setattr(seqbench, "RTL", [copy])
+    program = seqbench.compile_bench(folder, seqbench.BENCH, "seq_tb")
+    return {case: len(seqbench.run_case(folder, program, case, seqbench.CASES[case](), linear).failures)
+            for case in cases}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULT_CASES))
+def test_planted_fault_fails_its_cases(tmp_path, monkeypatch, fault):
+    failures = bench_failures(tmp_path, monkeypatch, fault, FAULT_CASES[fault])
+    assert all(count > 0 for count in failures.values()), failures
+
+
+def test_unpatched_rtl_passes_the_fault_cases(tmp_path, monkeypatch):
+    cases = sorted({case for cases in FAULT_CASES.values() for case in cases})
+    assert bench_failures(tmp_path, monkeypatch, None, cases) == dict.fromkeys(cases, 0)

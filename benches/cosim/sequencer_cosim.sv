@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
+// A precision of 100 ps, here and in rtl/sequencer.sv: ngspice may step back a little after a
+// rejected time step, and the Icarus shim reports an error, which voids the run, when that goes back
+// by more than one tick (26 ps was seen at 1 ps). The bench's inputs keep at least 200 ps apart.
 
 // d_cosim takes one input and one output vector, at most 32 bits each, the first node being the MSB
 module sequencer_cosim (
@@ -19,9 +22,9 @@ module sequencer_cosim (
         .SAMPLE_RESET(sample_reset), .SAMPLE_SIGNAL(sample_signal), .BUSY(busy), .BX_ERROR(bx_error)
     );
 
-    // READ_CH, READ_BX and READ_RANGE stay in the sequencer's own bench. CLR and PRE go out
+    // READ_CH, READ_BX and READ_RANGE stay in the sequencer's own bench. CLR, PRE and RRST go out
     // inverted: every bridge output is 0 at the operating point, before Icarus has run, and the
     // inverting bridge then gives them their reset level of VDD.
-    assign LINES = {range, ~clr, ~pre, wsel, rsel, rrst, ren, sample_reset, sample_signal, busy, bx_error};
+    assign LINES = {range, ~clr, ~pre, wsel, rsel, ~rrst, ren, sample_reset, sample_signal, busy, bx_error};
 
 endmodule
