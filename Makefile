@@ -2,7 +2,7 @@
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := isrc steer rsff holdarray readout
-DRAWN := isrc steer holdarray
+DRAWN := isrc steer rsff holdarray readout
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -92,12 +92,19 @@ model-records: setup all
 pytest: setup stimuli
 	$(PY) -m pytest -q tests
 
+# Every configuration runs at once, each with its own log: the drawn blocks' single-threaded DRC and
+# short rows fill the cores that the long ringstore run leaves idle in its tail.
 signoff: setup all
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; start=$$(date +%s); \
-	  signoff run $$config || exit 1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$failed
 
 test: pytest signoff
 

@@ -12,7 +12,11 @@ OUT (reset level minus signal level):
     reading = read offset + read gain x (discharge - pedestal)
 
 where the window is min(interval, CLR time) minus the switching offset, and the pedestal is how
-far above VDD the node sits once the precharge has let go of it. The functions that other benches
+far above VDD the node sits once the precharge has let go of it. The CLR time is 22.0 ns in range 1
+and 37.0 ns in range 2: the sequencer raises CLR 22.5 or 37.5 ns after the clock edge that launches
+START, and START follows that edge by 0.5 ns. The first write after a range change, which the
+sequencer makes two slots after the range leg switched, discharges its node by the first-write
+excess more (``out_reading_v(..., first=True)``). The functions that other benches
 use are ``hold_discharge_v`` and ``out_reading_v``. Both take the range (1 or 2), an interval in
 ns or an array of them (None for a window without STOP) and a channel. For example,
 ``out_reading_v(Params.load("params.json"), 1, [6.0, 12.0, 18.0])`` gives three readings in volts.
@@ -46,19 +50,23 @@ use the cells of the signoff netlist, so the drawn blocks come from their extrac
        estimate on each hold net
    * - leakage
      - ``hold.sp``
-     - operating point at 125 C with every block idle, near reset and near full scale
+     - operating point at 125 C with every block idle, near reset and near full scale, once with
+       the read bus held at VDD and once with it pulled to VDD - 0.45 V through channel 7, as
+       ``droop`` holds it; the model takes the largest
    * - read gain and read offset
      - ``read.sp``
      - eight hold nodes started at levels from VDD to VDD - 0.35 V and read in turn through the
        readout block, reading against the node's level just before RSEL
-   * - switching offset and pedestal
+   * - switching offset, first-write excess and pedestal
      - ``write.sp``
-     - two short writes (5 and 8 ns) in each range on the whole write path, where the line through
-       the two discharges reaches zero
+     - in each range, a 5 ns write two slots after the range change, given up, then the same write
+       again and an 8 ns one on the whole write path; the offset is where the line through the last
+       two discharges reaches zero, and the excess is the first write's discharge over the second's
    * - timing noise
      - ``noise.sp``, which runs the ``noise`` bench's own deck (``benches/noise.sp``)
      - .noise of the current into a pinned hold node in each range and of the follower, an
-       estimate
+       estimate; the follower's noise counts twice in power, once in each of the two samples a
+       reading takes
 
 We measure the capacitance with the switch conducting because node A follows the hold node during a
 write through the switch's output conductance, so part of node A's capacitance appears on the hold

@@ -1,7 +1,7 @@
 """Largest terminal voltages of every sg13_lv device under the DUT, from an ngspice binary raw file.
 
-Usage: python3 -m ringstore.devicev RUN_FOLDER [LIMIT_V]
-RUN_FOLDER holds signoff's run.sp and cells.spice and the deck's vmax.raw.
+Usage: python3 -m ringstore.devicev RUN_FOLDER VDD [RAW]
+RUN_FOLDER holds signoff's run.sp and cells.spice and the deck's raw file (whole.raw by default).
 """
 
 import sys
@@ -11,6 +11,8 @@ from pathlib import Path
 import numpy as np
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# a terminal pair counts as above VDD from 1 mV over it, clear of the solver's rounding
+ABOVE_V = 1e-3
 TERMINALS = ("d", "g", "s", "b")
 
 
@@ -106,31 +108,46 @@ def node_wave(waves, node):
     return waves[key]
 
 
-def extremes(text, waves):
+def extremes(text, waves, vdd):
+    """(largest voltage, terminal pair, device, model, time above vdd in s) for every lv device,
+    worst first. The time counts the moments where any pair of the device's terminals exceeds vdd
+    by more than ABOVE_V."""
+    time = np.asarray(waves["time"])
+    step = np.diff(time)
     rows = []
     for path, model, pins in devices(text):
         worst, pair = 0.0, ""
+        envelope = np.zeros(time.size)
         for a, b in combinations(TERMINALS, 2):
-            difference = np.max(np.abs(np.asarray(node_wave(waves, pins[a])) - node_wave(waves, pins[b])))
-            if difference > worst:
-                worst, pair = float(difference), f"{a}{b}"
-        rows.append((worst, pair, path, model))
+            difference = np.abs(np.asarray(node_wave(waves, pins[a])) - node_wave(waves, pins[b]))
+            envelope = np.maximum(envelope, difference)
+            if np.max(difference) > worst:
+                worst, pair = float(np.max(difference)), f"{a}{b}"
+        above = envelope > vdd + ABOVE_V
+        rows.append((worst, pair, path, model, float(np.sum(step[above[:-1] | above[1:]]))))
     return sorted(rows, reverse=True)
 
 
-def main(argv):
-    folder = Path(argv[1])
-    limit = float(argv[2]) if len(argv) > 2 else None
+def figures(folder, vdd, raw="whole.raw", shown=15):
+    """Figures of the lv devices in a run folder, and the report lines of the worst of them."""
+    folder = Path(folder)
     text = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
-    rows = extremes(text, read_raw(folder / "vmax.raw"))
-    print(f"lv_devices = {len(rows)}")
-    print(f"lv_max_v = {rows[0][0]:.4f}")
-    for worst, pair, path, model in rows[:15]:
-        print(f"  {worst:7.4f} V  {pair}  {path}  {model}")
-    if limit is not None:
-        over = [row for row in rows if row[0] > limit]
-        print(f"lv_over_limit = {len(over)}")
-        return 1 if over else 0
+    rows = extremes(text, read_raw(folder / raw), vdd)
+    values = {"lv_devices": len(rows), "lv_max_v": rows[0][0], "lv_over_vdd_v": round(rows[0][0] - vdd, 4),
+              "lv_above_vdd": sum(row[4] > 0 for row in rows)}
+    lines = [f"  {worst:7.4f} V  {pair}  {above * 1e9:8.2f} ns above VDD  {path}  {model}"
+             for worst, pair, path, model, above in rows[:shown]]
+    return values, lines
+
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: devicev.py RUN_FOLDER VDD [RAW]", file=sys.stderr)
+        return 2
+    values, lines = figures(argv[1], float(argv[2]), *argv[3:4])
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

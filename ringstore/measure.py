@@ -116,6 +116,52 @@ def settle_ns(t, v, edge_s, end_s, tolerance_v=1e-3, final_window_s=2e-9):
     return float((crossing - edge_s) * 1e9)
 
 
+def drift_mv(t, v, when_s, window_s):
+    """Largest distance of v from its value at when_s over the window_s before it, in mV."""
+    if not t[0] <= when_s - window_s < when_s <= t[-1]:
+        raise MeasurementError("drift window outside the record")
+    inside = (t > when_s - window_s) & (t < when_s)
+    ends = value_at(t, v, [when_s - window_s, when_s])
+    values = np.concatenate((v[inside], ends[:1]))
+    return float(np.max(np.abs(values - ends[1])) * 1e3)
+
+
+def _inside(t, a, b, t0_s, t1_s):
+    """Samples of the window with both ends interpolated in, and the time step of each segment."""
+    if not t[0] <= t0_s < t1_s <= t[-1]:
+        raise MeasurementError("switching window outside the record")
+    grid = np.concatenate(([t0_s], t[(t > t0_s) & (t < t1_s)], [t1_s]))
+    return grid, np.interp(grid, t, a), np.interp(grid, t, b)
+
+
+def overlap_s(t, a, b, threshold, t0_s, t1_s):
+    """Time in the window with both lines above threshold, or minus the time with both below it
+    where that happens at all: a gap means the current source turned off."""
+    grid, va, vb = _inside(t, a, b, t0_s, t1_s)
+    step = np.diff(grid)
+    middle = lambda v: (v[1:] + v[:-1]) / 2
+    both_low = float(np.sum(step[(middle(va) < threshold) & (middle(vb) < threshold)]))
+    if both_low > 0:
+        return -both_low
+    return float(np.sum(step[(middle(va) > threshold) & (middle(vb) > threshold)]))
+
+
+def edge_s(t, v, low, high, t0_s, t1_s):
+    """Duration of the first passage between low and high inside the window, in either direction."""
+    grid, value, _ = _inside(t, v, v, t0_s, t1_s)
+    rising = value[-1] > value[0]
+    start, end = (low, high) if rising else (high, low)
+    times = []
+    for level in (start, end):
+        beyond = value >= level if rising else value <= level
+        index = np.nonzero(beyond)[0]
+        if index.size == 0 or index[0] == 0:
+            raise MeasurementError("no full edge inside the switching window")
+        k = index[0]
+        times.append(grid[k - 1] + (level - value[k - 1]) * (grid[k] - grid[k - 1]) / (value[k] - value[k - 1]))
+    return float(times[1] - times[0])
+
+
 def change_mv(t, v, t0_s, t1_s):
     """Magnitude of the change of v between two times, in mV."""
     v0, v1 = value_at(t, v, [t0_s, t1_s])

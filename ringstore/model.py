@@ -36,6 +36,7 @@ class Params:
     capacitance_f: dict
     channel_f: list
     offset_ns: dict
+    first_write_v: dict
     pedestal_v: float
     read_gain: float
     read_offset_v: float
@@ -50,13 +51,15 @@ class Params:
     def design(cls):
         """Nominal values from the design, for benches that have no block runs: 2 uA units, 14 in
         range 1 and 8 in range 2, 2.0 pF of cap_cmim plus 0.12 pF of drawn wiring on each hold node,
-        the sequencer's CLR times, and the budgets for leakage and follower noise."""
+        the window that CLR ends, and the budgets for leakage and follower noise. The sequencer
+        raises CLR 22.5 or 37.5 ns after the clock edge that launches START, and START follows that
+        edge by 0.5 ns, so a window without STOP lasts 22.0 or 37.0 ns."""
         hold = 2.12e-12
         return cls(vdd_v=1.2, temp_c=27.0, drop_v=[0.0, 0.6],
                    current_a={1: [28e-6, 28e-6], 2: [16e-6, 16e-6]},
                    capacitance_f={1: [hold, hold], 2: [hold, hold]},
-                   channel_f=[hold] * CHANNELS, offset_ns={1: 0.0, 2: 0.0}, pedestal_v=0.0,
-                   read_gain=0.98, read_offset_v=0.0, clr_ns={1: 22.5, 2: 37.5}, leakage_a=2e-9,
+                   channel_f=[hold] * CHANNELS, offset_ns={1: 0.0, 2: 0.0}, first_write_v={1: 0.0, 2: 0.0},
+                   pedestal_v=0.0, read_gain=0.98, read_offset_v=0.0, clr_ns={1: 22.0, 2: 37.0}, leakage_a=2e-9,
                    noise_frequency_hz=[], noise_current_a={1: [], 2: []}, follower_noise_v=60e-6,
                    source="design values, no simulation")
 
@@ -124,6 +127,7 @@ class Params:
             numbers(f"capacitance_f[{range_}]", by_range("capacitance_f", self.capacitance_f)[range_],
                     drop.size, True)
             numbers(f"offset_ns[{range_}]", [by_range("offset_ns", self.offset_ns)[range_]], 1)
+            numbers(f"first_write_v[{range_}]", [by_range("first_write_v", self.first_write_v)[range_]], 1)
             numbers(f"clr_ns[{range_}]", [by_range("clr_ns", self.clr_ns)[range_]], 1, True)
         numbers("channel_f", self.channel_f, CHANNELS, True)
         numbers("vdd_v, read_gain", [self.vdd_v, self.read_gain], 2, True)
@@ -207,10 +211,13 @@ def hold_discharge_v(params, range_, interval_ns, channel=0):
     return float(result) if result.ndim == 0 else result
 
 
-def out_reading_v(params, range_, interval_ns, channel=0):
+def out_reading_v(params, range_, interval_ns, channel=0, first=False):
     """Reset reading minus signal reading at OUT. The read bus shares charge with the hold node and
-    the follower scales the difference; read_offset_v is the reading of a node at VDD."""
+    the follower scales the difference; read_offset_v is the reading of a node at VDD. The first
+    write after a range change, one slot after the range leg switched, takes first_write_v more."""
     discharge = hold_discharge_v(params, range_, interval_ns, channel)
+    if first:
+        discharge = discharge + params.first_write_v[range_]
     return params.read_offset_v + params.read_gain * (discharge - params.pedestal_v)
 
 
@@ -263,10 +270,11 @@ def droop_v(params, range_=1, hold_s=HOLD_S):
 
 def jitter_ns(params, range_, interval_ns=None):
     """Timing noise estimate: source and switch noise integrated over the window, kT/C of the
-    precharge and the follower referred to the hold node, over the slope."""
+    precharge and the follower referred to the hold node, over the slope. A reading is the
+    difference of two samples of OUT, so the follower's noise counts twice in power."""
     window = float(window_ns(params, range_, FULL_SCALE_NS[range_] if interval_ns is None else interval_ns))
     hold = float(capacitance_f(params, range_, 0, 0.0))
-    variance = BOLTZMANN * (params.temp_c + 273.15) / hold + (params.follower_noise_v / params.read_gain) ** 2
+    variance = BOLTZMANN * (params.temp_c + 273.15) / hold + 2 * (params.follower_noise_v / params.read_gain) ** 2
     if len(params.noise_frequency_hz):
         variance += measure.integrated_noise_v(np.asarray(params.noise_frequency_hz),
                                                np.asarray(params.noise_current_a[range_]), hold,

@@ -11,7 +11,7 @@ import numpy as np
 
 from ringstore import measure, model
 from ringstore.model import RANGES
-from ringstore.schedule import SLOT_NS, START_NS, Sequence
+from ringstore.schedule import SLOT_NS, START_NS, Sequence, readout
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -102,22 +102,26 @@ def check_log(text, deck, returncode=0):
 def read_sequence():
     """Reads of the eight channels in turn, every PRE low so each node keeps its starting level."""
     seq = Sequence()
-    seq.enable_read()
     for channel in range(model.CHANNELS):
         seq.set(f"PRE{channel}", 0.0, 0)
+    seq.begin_readout()
     for channel in range(model.CHANNELS):
         seq.read(channel, precharge_after=False)
+    seq.end_readout()
     return seq
 
 
 def write_sequence():
-    """Two short writes in each range, on channels 0 and 1, then 2 and 3."""
+    """In each range the first write after the range change, given up, then the same channel and
+    interval again and a longer write on the next channel: channels 0 and 1, then 2 and 3."""
     seq = Sequence()
-    seq.enable_read()
     for range_ in RANGES:
+        channel = 2 * (range_ - 1)
         seq.set_range(range_)
+        seq.write(channel, SHORT_NS[0])
+        seq.precharge(channel)
         for number, interval in enumerate(SHORT_NS):
-            seq.write(2 * (range_ - 1) + number, interval)
+            seq.write(channel + number, interval)
     seq.wait(SLOT_NS)
     return seq
 
@@ -125,12 +129,11 @@ def write_sequence():
 def compare_sequence():
     """Channel 0 written and read for each interval, as the linearity bench does."""
     seq = Sequence()
-    seq.enable_read()
     for range_ in RANGES:
         seq.set_range(range_)
         for interval in COMPARE_NS[range_]:
             seq.write(0, interval)
-            seq.read(0)
+            readout(seq, [0])
             seq.wait(SLOT_NS)
     return seq
 
@@ -250,8 +253,9 @@ def read_fit(folder, record, vdd):
 
 
 def write_offsets(folder, record, vdd):
-    """Each range's switching offset, the interval at which the line through its two short writes
-    reaches zero discharge, and the hold level just before START against VDD."""
+    """Each range's switching offset, the interval at which the line through its two settled short
+    writes reaches zero discharge; the first write's excess over the same write settled; and the
+    hold level just before START against VDD. A write is read at the hold node, before its PRE."""
     columns = measure.load_columns(Path(folder) / "write.dat")
     t = columns["time"]
     by_range, pedestals = {}, []
@@ -263,16 +267,17 @@ def write_offsets(folder, record, vdd):
         before, after = measure.value_at(t, hold, [(start - 0.5) * NS, (write["slot_ns"] + SLOT_NS - 1.0) * NS])
         by_range.setdefault(write["range"], []).append((write["interval_ns"], before - after))
         pedestals.append(before - vdd)
-    offsets = {}
+    offsets, first = {}, {}
     for range_ in RANGES:
         points = by_range.get(range_, [])
-        if len(points) != 2:
-            raise measure.MeasurementError(f"range {range_} needs two short writes")
-        slope, intercept = measure.line_fit(*zip(*points))
+        if len(points) != 3 or points[0][0] != points[1][0]:
+            raise measure.MeasurementError(f"range {range_} needs a first write and two settled short writes")
+        slope, intercept = measure.line_fit(*zip(*points[1:]))
         if slope <= 0:
             raise measure.MeasurementError(f"range {range_}: the longer write discharged less")
         offsets[range_] = -intercept / slope
-    return offsets, float(np.mean(pedestals))
+        first[range_] = points[0][1] - points[1][1]
+    return offsets, first, float(np.mean(pedestals))
 
 
 def noise_spectra(folder):
@@ -304,7 +309,7 @@ def block_params(runner, corner):
 
     seq = write_sequence()
     runner.run("write", seq)
-    offsets, pedestal = write_offsets(folder, seq.record(), corner["vdd"])
+    offsets, first, pedestal = write_offsets(folder, seq.record(), corner["vdd"])
 
     runner.run("noise")
     frequency, noise, follower = noise_spectra(folder)
@@ -313,7 +318,7 @@ def block_params(runner, corner):
         vdd_v=corner["vdd"], temp_c=corner["temp"], drop_v=drop_v.tolist(),
         current_a={range_: current[range_].tolist() for range_ in RANGES},
         capacitance_f={range_: tables[range_].tolist() for range_ in RANGES},
-        channel_f=channels, offset_ns=offsets, pedestal_v=pedestal, read_gain=gain,
+        channel_f=channels, offset_ns=offsets, first_write_v=first, pedestal_v=pedestal, read_gain=gain,
         read_offset_v=read_offset, clr_ns=model.Params.design().clr_ns, leakage_a=leakage,
         noise_frequency_hz=frequency.tolist(), noise_current_a={r: noise[r].tolist() for r in RANGES},
         follower_noise_v=follower, source=f"block runs at {corner['name']}")
@@ -354,6 +359,7 @@ def model_figures(params, folder):
         figures[f"r{range_}_hold_slope_mv_ns"] = (float(model.current_a(params, range_, 0.0))
                                                   / float(model.capacitance_f(params, range_, 0, 0.0)) * 1e-6)
         figures[f"r{range_}_offset_ns"] = params.offset_ns[range_]
+        figures[f"r{range_}_first_write_mv"] = params.first_write_v[range_] * 1e3
         figures[f"r{range_}_compression_pct"] = model.compression_pct(params, range_)
         figures[f"r{range_}_dev_ns"] = float(np.max(np.abs(model.inl_ns(intervals, readings))))
         figures[f"r{range_}_dnl_lsb"] = float(np.max(np.abs(model.dnl_lsb(readings))))

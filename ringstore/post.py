@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ringstore import measure
+from ringstore import devicev, measure
+from ringstore.schedule import CLR_AFTER_START_NS, START_NS
 
 NS = 1e-9
 
@@ -19,6 +20,9 @@ NS = 1e-9
 # gain of 0.993
 HOLD_SLOPE_MV_NS = {1: 14.0, 2: 8.0}
 READ_GAIN = 0.98
+
+# the hold node is read this long after STOP, well before its PRE rises
+STEP_SETTLE_NS = 5.0
 
 
 def readings(columns, reads):
@@ -62,6 +66,10 @@ def sequencer_writes(columns, record, threshold):
     return writes, errors
 
 
+# the reset level counts as settled when OUT stays within 0.05 mV of it over the 2 ns before the strobe
+RESET_DRIFT_WINDOW_S = 2e-9
+
+
 def sequencer_reads(columns, writes, threshold):
     """Readings at OUT between each SAMPLE_RESET and the next SAMPLE_SIGNAL, paired with the write of
     the channel whose RSEL is high at the signal sample."""
@@ -82,7 +90,8 @@ def sequencer_reads(columns, writes, threshold):
             errors += 1
             continue
         value = measure.value_at(t, out, [reset, signal])
-        reads.append({"write": written[-1], "value": value[0] - value[1], "reset_s": reset})
+        reads.append({"write": written[-1], "value": value[0] - value[1], "reset_s": reset,
+                      "reset_drift_mv": measure.drift_mv(t, out, reset, RESET_DRIFT_WINDOW_S)})
     return reads, errors
 
 
@@ -90,13 +99,17 @@ def whole(columns, record):
     """Each range's readings against the line through them. The sequencer decides which channel each
     START writes and when each is read, so both come from its lines. Every logic error (a write
     without exactly one WSEL, a read without its write, a result read twice, a BX_ERROR) takes one
-    channel off the count."""
+    channel off the count. residual_ns is the largest distance of a reading from its range's line,
+    and reset_drift_mv the largest movement of OUT over the 2 ns before a reset strobe."""
     threshold = 0.5 * np.max(columns["v(s_clr)"])
     writes, write_errors = sequencer_writes(columns, record, threshold)
     reads, read_errors = sequencer_reads(columns, writes, threshold)
     figures = {"channels_ok": 0, "writes": len(writes), "reads": len(reads),
                "logic_errors": write_errors + read_errors,
                "bx_errors": len(measure.rising_edges(columns["time"], columns["v(s_bx_error)"], threshold))}
+    if not reads:
+        raise measure.MeasurementError("whole: no reading")
+    figures["reset_drift_mv"] = max(read["reset_drift_mv"] for read in reads)
     seen = set()
     groups = {}
     for read in reads:
@@ -113,7 +126,13 @@ def whole(columns, record):
     for range_, (intervals, values) in sorted(groups.items()):
         design = HOLD_SLOPE_MV_NS[range_] * 1e-3 * READ_GAIN
         figures["channels_ok"] += measure.channels_ok(intervals, values, design)
-        figures[f"r{range_}_slope_mv_ns"] = measure.line_fit(intervals, values)[0] * 1e3
+        slope, intercept = measure.line_fit(intervals, values)
+        figures[f"r{range_}_slope_mv_ns"] = slope * 1e3
+        figures[f"r{range_}_intercept_mv"] = intercept * 1e3
+        figures[f"r{range_}_residual_ns"] = measure.deviation_ns(intervals, values)
+    if sorted(groups) != [1, 2]:
+        raise measure.MeasurementError(f"whole: readings in ranges {sorted(groups)}, not both")
+    figures["residual_ns"] = max(figures["r1_residual_ns"], figures["r2_residual_ns"])
     figures["channels_ok"] = max(0, figures["channels_ok"] - figures["logic_errors"] - figures["bx_errors"])
     return figures
 
@@ -160,6 +179,55 @@ def xtalk(columns, record):
                                           marks["held_from"] * NS, marks["held_to"] * NS)}
 
 
+def rangestep(columns, record):
+    """Hold-node step of the first write after each range change against the settled write of the
+    same channel and interval that follows it."""
+    t, node = columns["time"], columns["v(xdut.h0)"]
+    writes = [w for w in record["writes"] if w["channel"] == 0]
+    if len(writes) != 4 or any(w["interval_ns"] is None for w in writes):
+        raise measure.MeasurementError("rangestep needs two writes of channel 0 after each range change")
+    steps = []
+    for write in writes:
+        start = write["slot_ns"] + START_NS
+        steps.append(measure.change_mv(t, node, (start - 1.0) * NS, (start + write["interval_ns"] + STEP_SETTLE_NS) * NS))
+    figures = {}
+    for number, (first, settled) in enumerate(zip(steps[0::2], steps[1::2])):
+        to = writes[2 * number]["range"]
+        figures[f"to_r{to}_first_mv"] = first
+        figures[f"to_r{to}_settled_mv"] = settled
+    figures["range_step_mv"] = max(abs(a - b) for a, b in zip(steps[0::2], steps[1::2]))
+    return figures
+
+
+# a change of q and qb is looked for from 0.5 ns before its input edge to 3 ns after it
+SWITCH_WINDOW_NS = (-0.5, 3.0)
+
+
+def overlap(columns, record):
+    """Overlap and 10 to 90 % edges of the switch gates (the written channel's g against gd) and of
+    q against qb, at every START, STOP and CLR that changes them. An overlap is negative where both
+    lines of a pair were low at once, which turns the current source off."""
+    t = columns["time"]
+    vdd = float(np.max(columns["v(xdut.q)"]))
+    figures = {}
+    for pair in ("gate", "q"):
+        overlaps, edges = [], []
+        for write in record["writes"]:
+            start = write["slot_ns"] + START_NS
+            end = start + (write["interval_ns"] if write["interval_ns"] is not None
+                           else CLR_AFTER_START_NS[write["range"]])
+            lines = ((columns[f"v(xdut.g{write['channel']})"], columns["v(xdut.gd)"]) if pair == "gate"
+                     else (columns["v(xdut.q)"], columns["v(xdut.qb)"]))
+            for edge in (start, end):
+                window = [(edge + offset) * NS for offset in SWITCH_WINDOW_NS]
+                overlaps.append(measure.overlap_s(t, *lines, vdd / 2, *window))
+                edges += [measure.edge_s(t, line, 0.1 * vdd, 0.9 * vdd, *window) for line in lines]
+        figures[f"{pair}_overlap_min_ps"] = min(overlaps) * 1e12
+        figures[f"{pair}_overlap_max_ps"] = max(overlaps) * 1e12
+        figures[f"{pair}_edge_max_ps"] = max(edges) * 1e12
+    return figures
+
+
 def settle(columns, record):
     t, out = columns["time"], columns["v(out)"]
     worst = 0.0
@@ -178,20 +246,23 @@ def power(columns, record):
 
 
 def supply(columns, record):
-    """Change of the reading per volt of VDD step between write and read, in each range."""
+    """Change of the reading per volt of VDD step between write and read in each range, and the same
+    in time through the slope at OUT, which the reads before the step give."""
     step_at = record["params"]["vdd_step_at"] / NS
     step = record["params"]["vdd_step"]
     values = readings(columns, record["reads"])
     figures = {}
     for range_ in (1, 2):
-        before = [v for r, v in zip(record["reads"], values)
+        before = [(r["write"]["interval_ns"], v) for r, v in zip(record["reads"], values)
                   if r["write"]["range"] == range_ and r["reset_ns"] < step_at]
-        after = [v for r, v in zip(record["reads"], values)
+        after = [(r["write"]["interval_ns"], v) for r, v in zip(record["reads"], values)
                  if r["write"]["range"] == range_ and r["reset_ns"] > step_at]
-        if not before or not after:
-            raise measure.MeasurementError(f"supply needs reads on both sides of the step in range {range_}")
-        figures[f"r{range_}_mv_per_mv"] = (np.mean(after) - np.mean(before)) / step
-        figures[f"r{range_}_ns_per_mv"] = figures[f"r{range_}_mv_per_mv"] / HOLD_SLOPE_MV_NS[range_]
+        if sorted(i for i, _ in before) != sorted(i for i, _ in after) or len(before) < 2:
+            raise measure.MeasurementError(f"supply needs the same intervals read on both sides of the step in range {range_}")
+        slope = measure.line_fit(*zip(*before))[0]
+        figures[f"r{range_}_mv_per_mv"] = (np.mean([v for _, v in after]) - np.mean([v for _, v in before])) / step
+        figures[f"r{range_}_slope_mv_ns"] = slope * 1e3
+        figures[f"r{range_}_ns_per_mv"] = figures[f"r{range_}_mv_per_mv"] / (slope * 1e3)
     return figures
 
 
@@ -201,7 +272,8 @@ FULL_SCALE_S = {1: 20e-9, 2: 35e-9}
 
 def noise(folder):
     """Worse range of the timing noise estimate: integrated source and switch noise, kT/C of the
-    precharge and the follower's output noise referred to the hold node, over the slope."""
+    precharge and the follower's output noise referred to the hold node, over the slope. The
+    follower's noise enters twice in power, once in each of the two samples a reading takes."""
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     currents = measure.load_numbers(folder / "noise_op.txt", count=2)
     output = measure.load_columns(folder / "noise_out.dat", scale="frequency")
@@ -214,14 +286,15 @@ def noise(folder):
             raise measure.MeasurementError(f"no current in range {range_}")
         integrated = measure.integrated_noise_v(spectrum["frequency"], spectrum["onoise_spectrum"],
                                                 HOLD_FARAD, FULL_SCALE_S[range_])
-        total = np.sqrt(integrated ** 2 + measure.ktc_v(HOLD_FARAD, temperature) ** 2 + follower ** 2)
+        total = np.sqrt(integrated ** 2 + measure.ktc_v(HOLD_FARAD, temperature) ** 2 + 2 * follower ** 2)
         figures[f"jitter_r{range_}_ns"] = total / (current / HOLD_FARAD) * 1e9
     figures["jitter_rms_ns"] = max(figures["jitter_r1_ns"], figures["jitter_r2_ns"])
     return figures
 
 
 FIGURES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
-           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "noise": None}
+           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
+           "overlap": overlap, "noise": None}
 
 
 def main(argv):
@@ -230,13 +303,21 @@ def main(argv):
         return 2
     bench = argv[1]
     folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    report = []
     if bench == "noise":
         figures = noise(folder)
     else:
         record = json.loads(Path("build/stim", f"{bench}.json").read_text())
         figures = FIGURES[bench](measure.load_columns(folder / f"{bench}.dat"), record)
+    if bench == "whole":
+        # every node of the co-simulated run is saved, so the lv device voltages come from it too
+        values, report = devicev.figures(folder, float(os.environ["SIGNOFF_VDD"]))
+        figures.update(values)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if report:
+        print("worst lv devices:")
+        print("\n".join(report))
     return 0
 
 

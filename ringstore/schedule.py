@@ -18,21 +18,33 @@ WSEL_FALL_NS = 47.5
 CLR_AFTER_START_NS = {1: 22.0, 2: 37.0}
 
 # read slot, on the sequencer's 5 ns grid
-# RRST holds the bus until OUT is within 0.1 mV of its reset level after a full-scale or over-range
-# read (34 ns at fs_hot_low on the schematic); the reset level is sampled one edge after RRST falls
-RRST_NS = 45.0
-RESET_SAMPLE_NS = 50.0
+# The reset level is sampled while RRST still holds the bus, 45 ns in, once OUT is within 0.1 mV of
+# it after a full-scale or over-range read (34 ns at fs_hot_low on the schematic); RRST lets the bus
+# go one edge later
+RESET_SAMPLE_NS = 45.0
+RRST_NS = 50.0
 RSEL_RISE_NS = 55.0
 SIGNAL_SAMPLE_NS = 100.0
 RSEL_FALL_NS = 105.0
 REN_LEAD_NS = 100.0
+# RRST returns at the end of the slot, one edge after RSEL falls, and REN falls one edge later still
+REN_FALL_NS = 5.0
+# the sequencer moves RANGE at an edge -1, 5 ns before the START of the slot, and writes again only
+# two slots later
+RANGE_BEFORE_START_NS = 5.0
+RANGE_QUIET_SLOTS = 2
 
 LINES = (["RANGE", "START", "STOP", "CLR", "RRST", "REN"]
          + [f"PRE{k}" for k in range(8)]
          + [f"WSEL{k}" for k in range(8)]
          + [f"RSEL{k}" for k in range(8)])
 
-DEFAULT_HIGH = {"CLR"} | {f"PRE{k}" for k in range(8)}
+# the sequencer's idle state: every PRE and CLR high, RRST holding the bus, REN low
+DEFAULT_HIGH = {"CLR", "RRST"} | {f"PRE{k}" for k in range(8)}
+
+
+class SequenceError(ValueError):
+    pass
 
 
 class Sequence:
@@ -52,6 +64,7 @@ class Sequence:
         self.reads = []
         self.marks = {}
         self.params = {}
+        self.reading = False
 
     def set(self, line, t, level):
         self.order += 1
@@ -65,14 +78,23 @@ class Sequence:
         current = [event for event in self.events[line] if event[0] <= t]
         return max(current)[2]
 
-    def enable_read(self):
-        self.set("REN", 0.0, 1)
+    def begin_readout(self):
+        """REN up with the bus held, a whole lead before the first read."""
+        self.set("REN", self.now, 1)
+        self.reading = True
+        self.now += REN_LEAD_NS
+
+    def end_readout(self):
+        self.now += REN_FALL_NS
+        self.set("REN", self.now, 0)
+        self.reading = False
 
     def set_range(self, value):
-        """RANGE changes only between slots, while q is low."""
+        """RANGE moves at the edge -1 of a slot without a write, and the next slot has no write
+        either, so the next START comes 105 ns later, as the sequencer makes it."""
         self.range = value
-        self.set("RANGE", self.now, 1 if value == 2 else 0)
-        self.now += SLOT_NS
+        self.set("RANGE", self.now + START_NS - RANGE_BEFORE_START_NS, 1 if value == 2 else 0)
+        self.now += RANGE_QUIET_SLOTS * SLOT_NS
 
     def write(self, channel, interval_ns, start=True):
         """One write slot; interval_ns None leaves the window to CLR (over range)."""
@@ -98,8 +120,12 @@ class Sequence:
         self.now += length_ns
 
     def read(self, channel, precharge_after=True):
+        """One read slot: RRST, high from before, lets the bus go after 50 ns and returns at the end."""
         t = self.now
-        self.pulse("RRST", t, t + RRST_NS)
+        if not self.reading:
+            raise SequenceError(f"read of channel {channel} at {t} ns outside a readout")
+        self.set("RRST", t + RRST_NS, 0)
+        self.set("RRST", t + READ_SLOT_NS, 1)
         self.pulse(f"RSEL{channel}", t + RSEL_RISE_NS, t + RSEL_FALL_NS)
         written = [w for w in self.writes if w["channel"] == channel]
         self.reads.append({"channel": channel, "write": written[-1] if written else None,
@@ -160,6 +186,8 @@ LINEARITY_R2_NS = [5.0 + 2.0 * step for step in range(16)]
 SPREAD_NS = 18.0
 FULL_SCALE_NS = {1: 20.0, 2: 35.0}
 HOLD_NS = 5000.0
+RANGE_STEP_NS = 5.0
+FIRST_NS = 5.0
 
 
 # The whole bench runs the sequencer itself (rtl/sequencer.sv through d_cosim) and drives only what the
@@ -255,19 +283,23 @@ class BenchDrive:
 def whole():
     """Eight intervals a range, written in two bursts of four, each burst followed by a read request.
     The sequencer passes RANGE_SEL on only while writing is stopped and no readout runs, so RUN is low
-    from the last readout of range 1 until one slot after it. START and STOP keep coming while the
-    sequencer reads, and CLR must hold the IP off."""
+    from the last readout of range 1 until one slot after it, and the sequencer then waits one more slot
+    before it writes. START and STOP keep coming while the sequencer reads, and CLR must hold the IP
+    off."""
     bench = BenchDrive()
     bench.set("RST_N", RESET_RELEASE_NS, 1)
     bench.set("RUN", RESET_RELEASE_NS, 1)
-    bench.crossing(IGNORED_INTERVAL_NS)
+    # the first BX locks the slot counter, the next edge -1 only takes RANGE and the one after waits
+    for _ in range(3):
+        bench.crossing(IGNORED_INTERVAL_NS)
     for range_, intervals in ((1, WHOLE_R1_NS), (2, WHOLE_R2_NS)):
         for half in (0, 1):
             burst = intervals[4 * half:4 * half + 4]
             for number, interval in enumerate(burst):
                 bench.crossing(interval, request=number == len(burst) - 1)
             change_range = range_ == 1 and half == 1
-            for slot in range(readout_slots(len(burst)) + change_range):
+            # a change of RANGE costs the sequencer two slots without a write
+            for slot in range(readout_slots(len(burst)) + 2 * change_range):
                 start = bench.crossing(IGNORED_INTERVAL_NS if slot % 2 else None)
                 if change_range and slot == 0:
                     bench.set("RUN", start + REQUEST_IN_SLOT_NS, 0)
@@ -277,14 +309,25 @@ def whole():
     return bench
 
 
+def readout(seq, channels):
+    """A readout as the sequencer runs it: REN lead, one read slot a channel, REN down."""
+    seq.begin_readout()
+    for channel in channels:
+        seq.read(channel)
+    seq.end_readout()
+
+
 def linearity():
+    """Channel 0 written and read back for each interval. The first write of each range comes one
+    slot after RANGE moves, as the sequencer makes it."""
     seq = Sequence()
-    seq.enable_read()
     for range_, intervals in ((1, LINEARITY_R1_NS), (2, LINEARITY_R2_NS)):
         seq.set_range(range_)
         for interval in intervals:
             seq.write(0, interval)
-            seq.read(0)
+            readout(seq, [0])
+            # channel 0 precharges for a whole slot after its read, as the sequencer gives every
+            # channel before its write
             seq.wait(SLOT_NS)
     return seq
 
@@ -292,21 +335,20 @@ def linearity():
 def spread():
     """The eight channels written and read twice, read in opposite orders the second time."""
     seq = Sequence()
-    seq.enable_read()
     seq.set_range(1)
     for order in (range(8), reversed(range(8))):
         for channel in range(8):
             seq.write(channel, SPREAD_NS)
         seq.wait(SLOT_NS)
-        for channel in order:
-            seq.read(channel)
+        readout(seq, list(order))
+        seq.wait(SLOT_NS)
     return seq
 
 
 def droop():
-    """Two holds of 5 us: first with the bus reset to VDD, then with it pulled low by an over-range channel."""
+    """Two holds of 5 us: first idle with the bus held at VDD, then inside a readout with the bus
+    pulled low by an over-range channel, the lowest level it can take."""
     seq = Sequence()
-    seq.enable_read()
     seq.set_range(1)
     seq.write(0, FULL_SCALE_NS[1])
     seq.write(1, 5.0)
@@ -315,25 +357,29 @@ def droop():
     seq.write(7, None)
     seq.wait(SLOT_NS)
 
-    seq.set("RRST", seq.now, 1)
     seq.mark("bus_high_from")
     seq.wait(HOLD_NS)
     seq.mark("bus_high_to")
-    seq.set("RRST", seq.now, 0)
 
-    seq.set("RSEL7", seq.now + 2.0, 1)
-    seq.wait(50.0)
+    seq.begin_readout()
+    seq.set("RRST", seq.now + RRST_NS, 0)
+    seq.set("RSEL7", seq.now + RSEL_RISE_NS, 1)
+    seq.wait(RSEL_RISE_NS + 50.0)
     seq.mark("bus_low_from")
     seq.wait(HOLD_NS)
     seq.mark("bus_low_to")
     seq.set("RSEL7", seq.now, 0)
+    seq.set("RRST", seq.now + READ_SLOT_NS - RSEL_FALL_NS, 1)
+    seq.wait(SLOT_NS)
+    seq.set("PRE7", seq.now, 1)
+    seq.end_readout()
     seq.wait(SLOT_NS)
     return seq
 
 
 def xtalk():
+    """Channel 0 held while the other seven are written at full scale, with the read path idle."""
     seq = Sequence()
-    seq.enable_read()
     seq.set_range(1)
     seq.write(0, 10.0)
     seq.mark("held_from")
@@ -347,7 +393,6 @@ def xtalk():
 def settle():
     """Reads of a reset-level, a full-scale and an over-range channel, each after another level."""
     seq = Sequence()
-    seq.enable_read()
     seq.set_range(1)
     seq.write(0, FULL_SCALE_NS[1])
     seq.write(1, None, start=False)
@@ -355,16 +400,17 @@ def settle():
     seq.write(3, None, start=False)
     seq.write(4, None, start=False)
     seq.wait(SLOT_NS)
-    for channel in (1, 0, 3, 2, 4):
-        seq.read(channel)
+    readout(seq, (1, 0, 3, 2, 4))
+    seq.wait(SLOT_NS)
     return seq
 
 
 def power():
-    """Continuous writing in range 1 at full scale: PRE_k covers slot k-1."""
+    """Continuous writing in range 1 at full scale, PRE_k covering slot k-1, with the buffer on and
+    the bus held, REN raised a whole lead before the window."""
     seq = Sequence()
-    seq.enable_read()
     seq.set_range(1)
+    seq.begin_readout()
     for slot in range(10):
         channel = slot % 8
         if slot == 2:
@@ -373,34 +419,69 @@ def power():
         seq.set(f"PRE{(channel + 1) % 8}", seq.now - SLOT_NS, 1)
     seq.mark("average_to")
     seq.wait(SLOT_NS)
+    seq.end_readout()
+    return seq
+
+
+def overlap():
+    """A short, a full-scale and an over-range write in each range, each on its own channel, so
+    every kind of change of q and qb reaches the switch gates of six channels."""
+    seq = Sequence()
+    for range_, channels in ((1, (0, 1, 2)), (2, (3, 4, 5))):
+        seq.set_range(range_)
+        for channel, interval in zip(channels, (FIRST_NS, FULL_SCALE_NS[range_], None)):
+            seq.write(channel, interval)
+    seq.wait(SLOT_NS)
+    return seq
+
+
+RANGE_SETTLED_SLOTS = 10
+
+
+def rangestep():
+    """The first write after each range change against a settled write of the same channel and
+    interval. Each write's result is given up by raising its PRE a slot later, and the hold-node
+    step of each is taken from the run."""
+    seq = Sequence()
+    seq.set_range(1)
+    seq.write(1, RANGE_STEP_NS)
+    seq.precharge(1)
+    for range_ in (2, 1):
+        seq.set_range(range_)
+        seq.write(0, RANGE_STEP_NS)
+        seq.precharge(0)
+        seq.wait(SLOT_NS * (RANGE_SETTLED_SLOTS - 2))
+        seq.write(0, RANGE_STEP_NS)
+        seq.precharge(0)
+    seq.wait(SLOT_NS)
     return seq
 
 
 SUPPLY_STEP_V = 0.01
-SUPPLY_NS = {1: 15.0, 2: 25.0}
+# two intervals a range, each read once before the step and once after: the pairs give the slope at OUT
+SUPPLY_NS = {1: (10.0, 20.0), 2: (15.0, 35.0)}
 
 
 def supply():
     """Two channels of each range read with VDD as written, two more after VDD steps up by 10 mV."""
     seq = Sequence()
-    seq.enable_read()
     for range_, channels in ((1, (0, 1, 2, 3)), (2, (4, 5, 6, 7))):
         seq.set_range(range_)
         for channel in channels:
-            seq.write(channel, SUPPLY_NS[range_])
+            seq.write(channel, SUPPLY_NS[range_][channel % 2])
     seq.wait(SLOT_NS)
-    for channel in (0, 1, 4, 5):
-        seq.read(channel)
+    readout(seq, (0, 1, 4, 5))
     seq.params["vdd_step"] = SUPPLY_STEP_V
     seq.params["vdd_step_at"] = seq.now * 1e-9
     seq.wait(READ_SLOT_NS)
-    for channel in (2, 3, 6, 7):
-        seq.read(channel)
+    readout(seq, (2, 3, 6, 7))
+    seq.wait(SLOT_NS)
     return seq
 
 
 BENCHES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
-           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply}
+           "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
+           "overlap": overlap}
 
 
 def main(folder):

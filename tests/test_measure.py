@@ -129,6 +129,74 @@ def test_change_is_a_magnitude_in_mv():
     assert measure.change_mv(t, np.array([0.893, 0.895, 0.90]), 0.0, 2e-6) == pytest.approx(7.0)
 
 
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_drift_of_a_ramp_over_the_window_before_the_sample(sign):
+    # 0.025 mV/ns rising or falling: 0.05 mV over the 2 ns before the sample, whatever came earlier
+    t = np.linspace(0.0, 20e-9, 2001)
+    v = 2.2 + sign * np.where(t < 5e-9, 1e-3, 25e3 * t)
+    assert measure.drift_mv(t, v, 16e-9, 2e-9) == pytest.approx(0.05, rel=1e-3)
+    assert measure.drift_mv(t, v, 16e-9, 4e-9) == pytest.approx(0.10, rel=1e-3)
+
+
+def test_drift_catches_a_kick_inside_the_window_and_not_one_before():
+    t = np.linspace(0.0, 20e-9, 2001)
+    v = np.full_like(t, 2.2)
+    v[(t > 14.5e-9) & (t < 15e-9)] += 0.3e-3
+    assert measure.drift_mv(t, v, 16e-9, 2e-9) == pytest.approx(0.3)
+    assert measure.drift_mv(t, v, 18e-9, 2e-9) == pytest.approx(0.0)
+
+
+def test_drift_fails_outside_the_record():
+    t = np.linspace(0.0, 20e-9, 201)
+    with pytest.raises(measure.MeasurementError):
+        measure.drift_mv(t, np.zeros_like(t), 1e-9, 2e-9)
+
+
+def ramps(t, edges, start=0.0):
+    """A line between 0 and 1.2 V starting at start, with 100 ps linear edges at the given
+    (time, rising) pairs."""
+    v = np.full_like(t, start)
+    for when, rising in edges:
+        ramp = np.clip((t - when) / 100e-12, 0.0, 1.0)
+        v = np.where(t >= when, (ramp if rising else 1.0 - ramp) * 1.2, v)
+    return v
+
+
+def test_overlap_is_the_time_both_lines_are_high():
+    t = np.linspace(0.0, 4e-9, 40001)
+    q = ramps(t, [(1.0e-9, True)])
+    qb = ramps(t, [(1.15e-9, False)], start=1.2)
+    # q crosses mid-rail at 1.05 ns, qb at 1.20 ns
+    assert measure.overlap_s(t, q, qb, 0.6, 0.5e-9, 3e-9) == pytest.approx(150e-12, abs=1e-12)
+    assert measure.overlap_s(t, qb, q, 0.6, 0.5e-9, 3e-9) == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_a_gap_between_the_lines_gives_a_negative_overlap():
+    t = np.linspace(0.0, 4e-9, 40001)
+    # q rises, drops back for 200 ps and rises again while qb has fallen: the source is off
+    q = ramps(t, [(1.0e-9, True), (1.3e-9, False), (1.5e-9, True)])
+    qb = ramps(t, [(1.1e-9, False)], start=1.2)
+    assert measure.overlap_s(t, q, qb, 0.6, 0.5e-9, 3e-9) == pytest.approx(-200e-12, abs=1e-12)
+
+
+def test_edge_takes_ten_to_ninety_in_either_direction():
+    t = np.linspace(0.0, 4e-9, 40001)
+    rise = ramps(t, [(1.0e-9, True)])
+    fall = ramps(t, [(2.0e-9, False)], start=1.2)
+    assert measure.edge_s(t, rise, 0.12, 1.08, 0.5e-9, 3e-9) == pytest.approx(80e-12, abs=1e-12)
+    assert measure.edge_s(t, fall, 0.12, 1.08, 0.5e-9, 3e-9) == pytest.approx(80e-12, abs=1e-12)
+    slow = np.clip((t - 1e-9) / 400e-12, 0, 1) * 1.2
+    assert measure.edge_s(t, slow, 0.12, 1.08, 0.5e-9, 3e-9) == pytest.approx(320e-12, abs=1e-12)
+
+
+def test_edge_fails_without_a_whole_edge_in_the_window():
+    t = np.linspace(0.0, 4e-9, 4001)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_s(t, np.full_like(t, 1.2), 0.12, 1.08, 0.5e-9, 3e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.overlap_s(t, t, t, 0.6, 3e-9, 5e-9)
+
+
 def test_mean_power_of_two_supplies():
     t = np.linspace(0.0, 100e-9, 1001)
     vdd = np.full_like(t, 1.2)

@@ -54,6 +54,7 @@ def test_missing_parameter_file_fails(tmp_path):
     lambda values: json.dumps(dict(values, drop_v=[0.6, 0.0])),
     lambda values: json.dumps(dict(values, read_gain="0.98")),
     lambda values: json.dumps(dict(values, offset_ns={"1": float("nan"), "2": 0.0})),
+    lambda values: json.dumps(dict(values, first_write_v={"1": 0.0})),
     lambda values: json.dumps(dict(values, noise_frequency_hz=[1e3, 1e4], noise_current_a={"1": [1e-12], "2": []})),
 ])
 def test_garbled_parameters_fail(tmp_path, garble):
@@ -72,18 +73,19 @@ def test_discharge_is_current_over_capacitance_for_the_window():
 
 
 def test_window_ends_at_clr_without_stop():
+    # CLR 22.5 or 37.5 ns after the edge that launches START, and START 0.5 ns after that edge
     params = flat(offset_ns={1: 0.5, 2: 0.5})
-    over = 14e-3 * (22.5 - 0.5)
+    over = 14e-3 * (22.0 - 0.5)
     assert model.hold_discharge_v(params, 1, None) == pytest.approx(over, rel=1e-4)
     assert model.hold_discharge_v(params, 1, 30.0) == pytest.approx(over, rel=1e-4)
-    assert model.hold_discharge_v(params, 2, None) == pytest.approx(8e-3 * 37.0, rel=1e-4)
+    assert model.hold_discharge_v(params, 2, None) == pytest.approx(8e-3 * 36.5, rel=1e-4)
     assert model.hold_discharge_v(params, 1, 0.2) == 0.0
 
 
 def test_arrays_and_none_together():
     params = flat()
     values = model.hold_discharge_v(params, 1, [5.0, None, np.float64(10.0)])
-    assert values == pytest.approx([0.07, 0.315, 0.14], rel=1e-4)
+    assert values == pytest.approx([0.07, 0.308, 0.14], rel=1e-4)
     grid = model.out_reading_v(params, 2, np.array([[5.0, 10.0], [20.0, 30.0]]), channel=3)
     assert grid.shape == (2, 2)
     with pytest.raises(ModelError):
@@ -111,6 +113,14 @@ def test_pedestal_and_read_path_reach_out():
     params = flat(pedestal_v=0.008, read_gain=0.98, read_offset_v=0.019)
     # the discharge starts at VDD + 8 mV and the reading of a node at VDD is 19 mV
     assert model.out_reading_v(params, 1, 10.0) == pytest.approx(0.019 + 0.98 * (0.14 - 0.008), rel=1e-5)
+
+
+@pytest.mark.parametrize("range_", [1, 2])
+def test_first_write_after_a_range_change_takes_its_own_excess(range_):
+    params = flat(first_write_v={1: 0.06e-3, 2: -0.03e-3}, read_gain=0.98)
+    settled = model.out_reading_v(params, range_, 10.0)
+    first = model.out_reading_v(params, range_, 10.0, first=True)
+    assert first - settled == pytest.approx(0.98 * params.first_write_v[range_], rel=1e-6)
 
 
 def test_channel_capacitance_scales_its_slope():
@@ -153,6 +163,13 @@ def test_droop_and_jitter():
     # kT/C alone at 27 C on 2 pF is 45.5 uV, over 14 mV/ns
     assert model.jitter_ns(params, 1) == pytest.approx(45.5e-6 / 14e-3, rel=1e-2)
     assert model.jitter_ns(params, 2) == pytest.approx(45.5e-6 / 8e-3, rel=1e-2)
+
+
+def test_follower_noise_counts_in_both_samples_of_a_reading():
+    # 60 uV at OUT through a gain of 0.98, taken twice: 86.6 uV at the hold node, with kT/C 45.5 uV
+    params = flat(follower_noise_v=60e-6, read_gain=0.98)
+    expected = math.sqrt(45.5e-6 ** 2 + 2 * (60e-6 / 0.98) ** 2) / 14e-3
+    assert model.jitter_ns(params, 1) == pytest.approx(expected, rel=1e-2)
 
 
 def test_slope_error_takes_the_worse_range_in_either_order():
@@ -277,23 +294,33 @@ def test_read_fit_known_gain_and_offset(tmp_path):
         modelbench.read_fit(tmp_path, record, vdd)
 
 
-def test_write_offsets_from_two_short_writes(tmp_path):
+def test_write_offsets_from_two_short_writes_and_the_first_write(tmp_path):
     record = modelbench.write_sequence().record()
     t = np.arange(0.0, record["stop_ns"] + 1.0, 0.1) * NS
     vdd, pedestal = 1.2, 0.008
     offsets = {1: 0.04, 2: 0.12}
     slopes = {1: 13.3e-3, 2: 7.6e-3}
+    excess = {1: 0.3e-3, 2: -0.2e-3}
     columns = {"time": t}
+    seen = set()
     for write in record["writes"]:
+        # each write from its own PRE fall to the end of its slot, precharged outside it
         start = write["slot_ns"] + modelbench.START_NS + offsets[write["range"]]
         inside = np.clip(t / NS - start, 0.0, write["interval_ns"] - offsets[write["range"]])
-        columns[f"v(xdut.h{write['channel']})"] = vdd + pedestal - slopes[write["range"]] * inside
+        extra = excess[write["range"]] if write["range"] not in seen else 0.0
+        seen.add(write["range"])
+        slot = (t >= (write["slot_ns"] + 1.0) * NS) & (t < (write["slot_ns"] + modelbench.SLOT_NS) * NS)
+        name = f"v(xdut.h{write['channel']})"
+        columns.setdefault(name, np.full(t.size, vdd + pedestal))
+        columns[name] = np.where(slot, vdd + pedestal - slopes[write["range"]] * inside
+                                 - extra * (inside > 0), columns[name])
     write_dat(tmp_path / "write.dat", columns)
-    found, level = modelbench.write_offsets(tmp_path, record, vdd)
+    found, first, level = modelbench.write_offsets(tmp_path, record, vdd)
     assert found[1] == pytest.approx(0.04, abs=1e-6) and found[2] == pytest.approx(0.12, abs=1e-6)
+    assert first[1] == pytest.approx(0.3e-3, abs=1e-9) and first[2] == pytest.approx(-0.2e-3, abs=1e-9)
     assert level == pytest.approx(0.008)
 
-    record["writes"] = record["writes"][:3]
+    record["writes"] = record["writes"][:5]
     with pytest.raises(measure.MeasurementError):
         modelbench.write_offsets(tmp_path, record, vdd)
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ringstore import post, schedule
+from ringstore import measure, post, schedule
 
 NS = 1e-9
 
@@ -24,8 +24,8 @@ def ideal(write):
 
 def cosim_waveform(record, reading_of, read_twice=False):
     """The sequencer's lines and OUT for the whole bench as the sequencer should drive them: after the
-    first crossing, bursts of four writes, each followed by eleven slots holding four reads, and one
-    more slot with RUN low before range 2."""
+    first three crossings, bursts of four writes, each followed by eleven slots holding four reads, and two
+    more slots before range 2, one with RUN low where RANGE moves and one the sequencer waits."""
     step = 0.5 * NS
     t = np.arange(0.0, record["stop_ns"] * NS, step)
     columns = {"time": t, "v(out)": np.full(t.size, 2.2)}
@@ -38,7 +38,7 @@ def cosim_waveform(record, reading_of, read_twice=False):
 
     crossings = record["crossings"]
     writes = []
-    for block, first in enumerate((1, 16, 32, 47)):
+    for block, first in enumerate((3, 18, 35, 50)):
         for number in range(4):
             crossing = crossings[first + number]
             start = crossing["start_ns"]
@@ -67,6 +67,43 @@ def test_whole_counts_all_sixteen_on_an_ideal_converter():
     assert figures["writes"] == 16 and figures["reads"] == 16 and figures["logic_errors"] == 0
     assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.98)
     assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.98)
+
+
+def test_whole_residual_is_the_worst_reading_off_its_line_in_either_range():
+    record = schedule.whole().record()
+
+    def shifted(channel, range_, shift_ns):
+        def reading(write):
+            extra = shift_ns if (write["range"], write["channel"]) == (range_, channel) else 0.0
+            return ideal(dict(write, interval_ns=write["interval_ns"] + extra))
+        return reading
+
+    def expected(intervals, index, shift_ns):
+        # a reading moved by shift_ns stays off the refitted line by (1 - leverage) of it
+        x = np.asarray(intervals)
+        leverage = 1 / x.size + (x[index] - x.mean()) ** 2 / np.sum((x - x.mean()) ** 2)
+        return shift_ns * (1 - leverage) / (1 + shift_ns * (x[index] - x.mean()) / np.sum((x - x.mean()) ** 2))
+
+    straight = post.whole(cosim_waveform(record, ideal), record)
+    assert straight["residual_ns"] == pytest.approx(0.0, abs=1e-6)
+    for range_, channel, intervals in ((1, 3, schedule.WHOLE_R1_NS), (2, 6, schedule.WHOLE_R2_NS)):
+        figures = post.whole(cosim_waveform(record, shifted(channel, range_, 0.2)), record)
+        assert figures["residual_ns"] == pytest.approx(expected(intervals, channel, 0.2), rel=1e-3)
+        assert 0.1 < figures["residual_ns"] < 0.2
+        assert figures[f"r{3 - range_}_residual_ns"] == pytest.approx(0.0, abs=1e-6)
+        assert figures["channels_ok"] == 16
+
+
+def test_whole_reset_drift_sees_out_still_rising_at_the_reset_strobe():
+    record = schedule.whole().record()
+    columns = cosim_waveform(record, ideal)
+    settled = post.whole(columns, record)["reset_drift_mv"]
+    t = columns["time"]
+    strobe = measure.rising_edges(t, columns["v(s_sample_reset)"], 0.6)[5]
+    ramp = (t > strobe - 10 * NS) & (t <= strobe + 0.5 * NS)
+    columns["v(out)"][ramp] += (t[ramp] - strobe) * 2.5e6
+    assert settled == pytest.approx(0.0, abs=1e-9)
+    assert post.whole(columns, record)["reset_drift_mv"] == pytest.approx(5.0, rel=0.05)
 
 
 def test_whole_drops_a_channel_read_from_the_wrong_capacitor():
@@ -181,7 +218,9 @@ def test_supply_gives_the_reading_change_per_volt_of_step_in_each_range():
     figures = post.supply(columns, record)
     assert figures["r1_mv_per_mv"] == pytest.approx(0.98, rel=1e-6)
     assert figures["r2_mv_per_mv"] == pytest.approx(0.96, rel=1e-6)
-    assert figures["r1_ns_per_mv"] == pytest.approx(0.98 / 14.0, rel=1e-6)
+    # through the slope at OUT, 14 and 8 mV/ns times the read gain, not the hold node's
+    assert figures["r1_ns_per_mv"] == pytest.approx(0.98 / (14.0 * 0.98), rel=1e-6)
+    assert figures["r2_ns_per_mv"] == pytest.approx(0.96 / (8.0 * 0.98), rel=1e-6)
 
 
 def test_supply_refuses_a_record_without_reads_after_the_step():
@@ -217,6 +256,79 @@ def droop_columns(record, drops_mv):
     for channel, drop in enumerate(drops_mv):
         columns[f"v(xdut.h{channel})"] = np.array([1.0, 1.0 - drop * 1e-3 * record["stop_ns"] / 10000.0])
     return columns
+
+
+def rangestep_columns(record, steps_mv):
+    """h0 at VDD, stepping down by each write's step 1 ns after its START and back at its PRE."""
+    times, values = [0.0], [1.2]
+    for write, step in zip([w for w in record["writes"] if w["channel"] == 0], steps_mv):
+        start = (write["slot_ns"] + schedule.START_NS) * NS
+        times += [start, start + 1 * NS, start + 40 * NS, start + 41 * NS]
+        values += [1.2, 1.2 - step * 1e-3, 1.2 - step * 1e-3, 1.2]
+    times.append(record["stop_ns"] * NS)
+    values.append(1.2)
+    return {"time": np.array(times), "v(xdut.h0)": np.array(values)}
+
+
+@pytest.mark.parametrize("steps, worst", [([70.2, 70.0, 37.0, 37.0], 0.2), ([70.0, 70.0, 36.7, 37.0], 0.3)])
+def test_rangestep_takes_the_worse_change_between_first_and_settled_writes(steps, worst):
+    record = schedule.rangestep().record()
+    figures = post.rangestep(rangestep_columns(record, steps), record)
+    assert figures["range_step_mv"] == pytest.approx(worst, abs=1e-6)
+    assert figures["to_r2_first_mv"] == pytest.approx(steps[0])
+    assert figures["to_r1_settled_mv"] == pytest.approx(steps[3])
+
+
+def test_rangestep_refuses_a_record_without_its_four_writes():
+    record = schedule.rangestep().record()
+    record = dict(record, writes=record["writes"][:-1])
+    with pytest.raises(measure.MeasurementError):
+        post.rangestep(rangestep_columns(record, [70.0, 70.0, 37.0]), record)
+
+
+def overlap_columns(record, gap_at=None):
+    """q and qb, gd and the written gates switching 0.4 ns after each START, STOP and CLR with
+    120 ps of overlap and 80 ps edges; gap_at names one change where the rising line drops back
+    for 150 ps after it crossed."""
+    t = np.arange(0.0, record["stop_ns"] * NS, 5e-12)
+    state = {name: np.zeros(t.size) for name in ["v(xdut.q)", "v(xdut.qb)", "v(xdut.gd)"]
+             + [f"v(xdut.g{k})" for k in range(8)]}
+
+    def edge(when_ns, rising):
+        ramp = np.clip((t - when_ns * NS) / 100e-12, 0.0, 1.0)
+        return ramp if rising else 1.0 - ramp
+
+    for name in ("v(xdut.qb)", "v(xdut.gd)"):
+        state[name][:] = 1.2
+    for number, write in enumerate(record["writes"]):
+        start = write["slot_ns"] + schedule.START_NS
+        stop = start + (write["interval_ns"] or schedule.CLR_AFTER_START_NS[write["range"]])
+        gate = f"v(xdut.g{write['channel']})"
+        for up, down in (("v(xdut.q)", "v(xdut.qb)"), (gate, "v(xdut.gd)")):
+            on = (t >= (start + 0.4) * NS) & (t < (stop + 0.7) * NS)
+            state[up] = np.where(on, 1.2 * np.minimum(edge(start + 0.4, True), edge(stop + 0.52, False)), state[up])
+            state[down] = np.where(on, 1.2 * np.maximum(edge(start + 0.52, False), edge(stop + 0.4, True)), state[down])
+            if gap_at == number:
+                dip = (t >= (start + 0.6) * NS) & (t < (start + 0.75) * NS)
+                state[up][dip] = 0.0
+    return dict(state, time=t)
+
+
+def test_overlap_of_gates_and_flip_flop_at_every_change():
+    record = schedule.overlap().record()
+    figures = post.overlap(overlap_columns(record), record)
+    for pair in ("gate", "q"):
+        assert figures[f"{pair}_overlap_min_ps"] == pytest.approx(120.0, abs=2.0)
+        assert figures[f"{pair}_overlap_max_ps"] == pytest.approx(120.0, abs=2.0)
+        assert figures[f"{pair}_edge_max_ps"] == pytest.approx(80.0, abs=1.0)
+
+
+@pytest.mark.parametrize("number", [0, 5])
+def test_overlap_reads_a_dip_that_turns_the_source_off_as_negative(number):
+    record = schedule.overlap().record()
+    figures = post.overlap(overlap_columns(record, gap_at=number), record)
+    assert figures["gate_overlap_min_ps"] == pytest.approx(-150.0, abs=6.0)
+    assert figures["gate_overlap_max_ps"] == pytest.approx(120.0, abs=2.0)
 
 
 def test_droop_takes_the_worst_channel_in_either_order():

@@ -23,10 +23,11 @@ def test_write_slot_timing_in_both_ranges():
 
 def test_pre_falls_three_ns_before_start_of_its_slot():
     seq = schedule.supply()
+    starts = rising(seq, "START")
     for record in seq.writes:
         pre_falls = falling(seq, f"PRE{record['channel']}")
-        assert record["slot_ns"] + 5.0 in pre_falls
-        assert record["slot_ns"] + 8.0 - 3.0 == pytest.approx(record["slot_ns"] + 5.0)
+        start = min(t for t in starts if t >= record["slot_ns"])
+        assert any(start - fall == pytest.approx(3.0) for fall in pre_falls)
 
 
 def test_stop_follows_start_by_the_interval():
@@ -75,6 +76,74 @@ def test_rsel_never_high_across_a_ren_edge():
     assert seq.level("REN", first_rsel - schedule.REN_LEAD_NS) == 1
 
 
+ROW_BENCHES = ("linearity", "spread", "droop", "xtalk", "settle", "power", "supply", "rangestep")
+
+
+def read_slots(seq):
+    return [(read["reset_ns"] - schedule.RESET_SAMPLE_NS,
+             read["reset_ns"] - schedule.RESET_SAMPLE_NS + schedule.READ_SLOT_NS) for read in seq.reads]
+
+
+@pytest.mark.parametrize("name", ROW_BENCHES)
+def test_every_bench_starts_idle_and_holds_the_bus_outside_its_read_slots(name):
+    seq = schedule.BENCHES[name]()
+    assert seq.level("REN", 0.0) == 0 and seq.level("RRST", 0.0) == 1
+    slots = read_slots(seq)
+    for t in [x * 0.5 for x in range(int(seq.now * 2))]:
+        if not any(a <= t < b for a, b in slots) and name != "droop":
+            assert seq.level("RRST", t) == 1, t
+    for t, _ in seq.edges("REN")[1]:
+        assert seq.level("RRST", t) == 1 and seq.level("RRST", t - 1.0) == 1
+    assert seq.level("REN", seq.now) == 0
+
+
+@pytest.mark.parametrize("name", ROW_BENCHES)
+def test_ren_leads_every_first_read_by_twenty_periods(name):
+    seq = schedule.BENCHES[name]()
+    rises = rising(seq, "REN")
+    for a, _ in read_slots(seq):
+        lead = [t for t in rises if t <= a]
+        assert lead and a - lead[-1] >= schedule.REN_LEAD_NS - 1e-9
+        assert all(seq.level("REN", t) == 1 for t in (lead[-1], a, a + schedule.READ_SLOT_NS - 0.1))
+
+
+def test_rrst_lets_the_bus_go_only_inside_a_read_slot_and_returns_after_rsel():
+    seq = schedule.settle()
+    for read in seq.reads:
+        start = read["reset_ns"] - schedule.RESET_SAMPLE_NS
+        assert seq.level("RRST", start + schedule.RRST_NS - 0.1) == 1
+        assert seq.level("RRST", start + schedule.RRST_NS + 0.1) == 0
+        assert seq.level("RRST", start + schedule.RSEL_FALL_NS + 0.1) == 0
+        assert seq.level("RRST", start + schedule.READ_SLOT_NS) == 1
+
+
+def test_a_read_outside_a_readout_is_refused():
+    seq = schedule.Sequence()
+    seq.write(0, 10.0)
+    with pytest.raises(schedule.SequenceError):
+        seq.read(0)
+
+
+def test_range_moves_two_slots_before_the_next_start():
+    seq = schedule.linearity()
+    range_edges = [t for t, _ in seq.edges("RANGE")[1]]
+    starts = rising(seq, "START")
+    assert len(range_edges) == 1
+    first_after = min(t for t in starts if t > range_edges[0])
+    assert first_after - range_edges[0] == pytest.approx(2 * schedule.SLOT_NS + 5.0)
+    assert seq.level("RANGE", starts[0]) == 0 and seq.level("RANGE", starts[-1]) == 1
+
+
+def test_rangestep_writes_channel_zero_first_after_each_change_and_again_settled():
+    seq = schedule.rangestep()
+    range_edges = [t for t, _ in seq.edges("RANGE")[1]]
+    first = [w for w in seq.writes if w["channel"] == 0]
+    assert [w["range"] for w in first] == [2, 2, 1, 1]
+    assert first[0]["slot_ns"] + schedule.START_NS - range_edges[0] == pytest.approx(2 * schedule.SLOT_NS + 5.0)
+    assert first[1]["slot_ns"] - first[0]["slot_ns"] >= 8 * schedule.SLOT_NS
+    assert not seq.reads
+
+
 def test_power_bench_precharges_each_channel_through_the_slot_before_its_write():
     seq = schedule.power()
     for record in seq.writes[1:]:
@@ -105,7 +174,7 @@ def test_whole_gives_bx_one_period_before_each_start_and_a_start_every_slot():
     bench = schedule.whole()
     bx_rises = [t for t, level in bench_edges(bench, "BX") if level]
     starts = [t for t, level in bench_edges(bench, "START") if level]
-    assert len(starts) == len(bench.crossings) == 1 + 4 * (4 + 11) + 1
+    assert len(starts) == len(bench.crossings) == 3 + 4 * (4 + 11) + 2
     for rise, start in zip(bx_rises, starts):
         edge = start - schedule.START_AFTER_BX_NS
         assert rise == pytest.approx(edge - schedule.CLOCK_NS + schedule.BX_AFTER_EDGE_NS)

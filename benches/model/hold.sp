@@ -23,12 +23,14 @@ vwsel5 wsel5 0 0
 vwsel6 wsel6 0 0
 vwsel7 wsel7 0 0
 
-* every block that touches a hold node; read bus reset to VDD
+* every block that touches a hold node; read bus reset to VDD until the control block pulls it low
+vrrst rrst 0 {vdd}
+vrsel7 rsel7 0 0
 xisrc VDD 0 iref range a ibuf isrc
 xsel VDD 0 q qb wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 0 0 0 0 0 0 0 0
 + gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 holdarray
 xsw VDD 0 a gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 steer
-xread VDD VDDR 0 VDD VDD 0 0 0 0 0 0 0 0 h0 h1 h2 h3 h4 h5 h6 h7 ibuf out readout
+xread VDD VDDR 0 VDD rrst 0 0 0 0 0 0 0 rsel7 h0 h1 h2 h3 h4 h5 h6 h7 ibuf out readout
 cpad out 0 2p
 
 vdrop VDD level 0
@@ -84,6 +86,20 @@ foreach drop 0.02 0.31
   alter vdrop dc = $drop
   op
   foreach k 0 1 2 3 4 5 6 7
+    let ampere = i(vh{$k})
+    echo "$drop $k $&ampere" >> hold_leak.txt
+  end
+end
+
+* again with the read bus pulled to 0.45 V below VDD through channel 7, as the droop bench holds it
+alter vrrst dc = 0
+alter vrsel7 dc = $VDD
+foreach drop 0.02 0.31
+  alter vdrop dc = $drop
+  let below = 0.45 - $drop
+  alter vh7 dc = $&below
+  op
+  foreach k 0 1 2 3 4 5 6
     let ampere = i(vh{$k})
     echo "$drop $k $&ampere" >> hold_leak.txt
   end
