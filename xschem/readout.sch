@@ -52,12 +52,6 @@ C {lab_pin.sym} 180 -350 0 0 {name=l14 sig_type=std_logic lab=di_rsel_n0}
 C {lab_pin.sym} 220 -320 0 1 {name=l15 sig_type=std_logic lab=rs_mid0}
 C {lab_pin.sym} 220 -350 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {L 0.3: 0.66 nA at ff 125 C, 42 kOhm at ss_cold} 290 -360 0 0 0.2 0.2 {}
-C {capa.sym} 300 -200 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 -230 0 1 {name=l17 sig_type=std_logic lab=di_rsel_n0}
-C {lab_pin.sym} 300 -170 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 -200 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 360 -230 0 1 {name=l19 sig_type=std_logic lab=rs_mid0}
-C {lab_pin.sym} 360 -170 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MP_RSEL1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -800 0 0 {name=l22 sig_type=std_logic lab=RSEL1}
@@ -78,12 +72,6 @@ C {lab_pin.sym} 620 -380 0 1 {name=l33 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 580 -350 0 0 {name=l34 sig_type=std_logic lab=di_rsel_n1}
 C {lab_pin.sym} 620 -320 0 1 {name=l35 sig_type=std_logic lab=rs_mid1}
 C {lab_pin.sym} 620 -350 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {capa.sym} 700 -200 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 -230 0 1 {name=l37 sig_type=std_logic lab=di_rsel_n1}
-C {lab_pin.sym} 700 -170 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {capa.sym} 760 -200 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 760 -230 0 1 {name=l39 sig_type=std_logic lab=rs_mid1}
-C {lab_pin.sym} 760 -170 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MP_RSEL2 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -830 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -800 0 0 {name=l42 sig_type=std_logic lab=RSEL2}
@@ -104,12 +92,6 @@ C {lab_pin.sym} 1020 -380 0 1 {name=l53 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 980 -350 0 0 {name=l54 sig_type=std_logic lab=di_rsel_n2}
 C {lab_pin.sym} 1020 -320 0 1 {name=l55 sig_type=std_logic lab=rs_mid2}
 C {lab_pin.sym} 1020 -350 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {capa.sym} 1100 -200 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1100 -230 0 1 {name=l57 sig_type=std_logic lab=di_rsel_n2}
-C {lab_pin.sym} 1100 -170 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 1160 -200 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1160 -230 0 1 {name=l59 sig_type=std_logic lab=rs_mid2}
-C {lab_pin.sym} 1160 -170 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP_RSEL3 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l62 sig_type=std_logic lab=RSEL3}
@@ -130,12 +112,6 @@ C {lab_pin.sym} 1420 -380 0 1 {name=l73 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1380 -350 0 0 {name=l74 sig_type=std_logic lab=di_rsel_n3}
 C {lab_pin.sym} 1420 -320 0 1 {name=l75 sig_type=std_logic lab=rs_mid3}
 C {lab_pin.sym} 1420 -350 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {capa.sym} 1500 -200 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 -230 0 1 {name=l77 sig_type=std_logic lab=di_rsel_n3}
-C {lab_pin.sym} 1500 -170 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 1560 -200 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1560 -230 0 1 {name=l79 sig_type=std_logic lab=rs_mid3}
-C {lab_pin.sym} 1560 -170 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MP_RSEL4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l82 sig_type=std_logic lab=RSEL4}
@@ -156,12 +132,6 @@ C {lab_pin.sym} 1820 -380 0 1 {name=l93 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 1780 -350 0 0 {name=l94 sig_type=std_logic lab=di_rsel_n4}
 C {lab_pin.sym} 1820 -320 0 1 {name=l95 sig_type=std_logic lab=rs_mid4}
 C {lab_pin.sym} 1820 -350 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {capa.sym} 1900 -200 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 -230 0 1 {name=l97 sig_type=std_logic lab=di_rsel_n4}
-C {lab_pin.sym} 1900 -170 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {capa.sym} 1960 -200 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1960 -230 0 1 {name=l99 sig_type=std_logic lab=rs_mid4}
-C {lab_pin.sym} 1960 -170 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=MP_RSEL5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -830 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -800 0 0 {name=l102 sig_type=std_logic lab=RSEL5}
@@ -182,12 +152,6 @@ C {lab_pin.sym} 2220 -380 0 1 {name=l113 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2180 -350 0 0 {name=l114 sig_type=std_logic lab=di_rsel_n5}
 C {lab_pin.sym} 2220 -320 0 1 {name=l115 sig_type=std_logic lab=rs_mid5}
 C {lab_pin.sym} 2220 -350 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {capa.sym} 2300 -200 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2300 -230 0 1 {name=l117 sig_type=std_logic lab=di_rsel_n5}
-C {lab_pin.sym} 2300 -170 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {capa.sym} 2360 -200 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2360 -230 0 1 {name=l119 sig_type=std_logic lab=rs_mid5}
-C {lab_pin.sym} 2360 -170 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=MP_RSEL6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -830 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -800 0 0 {name=l122 sig_type=std_logic lab=RSEL6}
@@ -208,12 +172,6 @@ C {lab_pin.sym} 2620 -380 0 1 {name=l133 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2580 -350 0 0 {name=l134 sig_type=std_logic lab=di_rsel_n6}
 C {lab_pin.sym} 2620 -320 0 1 {name=l135 sig_type=std_logic lab=rs_mid6}
 C {lab_pin.sym} 2620 -350 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {capa.sym} 2700 -200 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 -230 0 1 {name=l137 sig_type=std_logic lab=di_rsel_n6}
-C {lab_pin.sym} 2700 -170 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {capa.sym} 2760 -200 0 0 {name=Cw14 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2760 -230 0 1 {name=l139 sig_type=std_logic lab=rs_mid6}
-C {lab_pin.sym} 2760 -170 0 1 {name=l140 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -800 0 0 {name=MP_RSEL7 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -830 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2780 -800 0 0 {name=l142 sig_type=std_logic lab=RSEL7}
@@ -234,12 +192,6 @@ C {lab_pin.sym} 3020 -380 0 1 {name=l153 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2980 -350 0 0 {name=l154 sig_type=std_logic lab=di_rsel_n7}
 C {lab_pin.sym} 3020 -320 0 1 {name=l155 sig_type=std_logic lab=rs_mid7}
 C {lab_pin.sym} 3020 -350 0 1 {name=l156 sig_type=std_logic lab=VDD}
-C {capa.sym} 3100 -200 0 0 {name=Cw15 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3100 -230 0 1 {name=l157 sig_type=std_logic lab=di_rsel_n7}
-C {lab_pin.sym} 3100 -170 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {capa.sym} 3160 -200 0 0 {name=Cw16 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3160 -230 0 1 {name=l159 sig_type=std_logic lab=rs_mid7}
-C {lab_pin.sym} 3160 -170 0 1 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_RRST l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l161 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l162 sig_type=std_logic lab=RRST}
@@ -251,12 +203,12 @@ C {lab_pin.sym} -20 140 0 0 {name=l166 sig_type=std_logic lab=RRST}
 C {lab_pin.sym} 20 170 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 140 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {local input buffer} 90 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP_RESET l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP_RESET l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l170 sig_type=std_logic lab=di_rrst_n}
 C {lab_pin.sym} 420 30 0 1 {name=l171 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 420 0 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {bus to VDD in 20 ns} 490 -10 0 0 0.2 0.2 {}
+T {small: its turn-off charge kicks the floating bus} 490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP_REN_IN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l173 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l174 sig_type=std_logic lab=REN}
@@ -333,18 +285,26 @@ C {lab_pin.sym} 2380 300 0 0 {name=l226 sig_type=std_logic lab=bus}
 C {lab_pin.sym} 2420 330 0 1 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l228 sig_type=std_logic lab=OUT}
 T {125 uA, gm 0.72 mS: C/gm 2.8 ns into 2 pF} 2490 290 0 0 0.2 0.2 {}
-C {capa.sym} 2800 300 0 0 {name=Cw17 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2800 270 0 1 {name=l229 sig_type=std_logic lab=bus}
-C {lab_pin.sym} 2800 330 0 1 {name=l230 sig_type=std_logic lab=VSS}
-C {capa.sym} 2920 300 0 0 {name=Cw18 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2920 270 0 1 {name=l231 sig_type=std_logic lab=di_rrst_n}
-C {lab_pin.sym} 2920 330 0 1 {name=l232 sig_type=std_logic lab=VSS}
-C {capa.sym} 3040 300 0 0 {name=Cw19 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3040 270 0 1 {name=l233 sig_type=std_logic lab=di_ren_n}
-C {lab_pin.sym} 3040 330 0 1 {name=l234 sig_type=std_logic lab=VSS}
-C {capa.sym} 3160 300 0 0 {name=Cw20 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3160 270 0 1 {name=l235 sig_type=std_logic lab=di_ren}
-C {lab_pin.sym} 3160 330 0 1 {name=l236 sig_type=std_logic lab=VSS}
-C {capa.sym} 3280 300 0 0 {name=Cw21 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3280 270 0 1 {name=l237 sig_type=std_logic lab=pdiode}
-C {lab_pin.sym} 3280 330 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP_RRST_DLY l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l400 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l401 sig_type=std_logic lab=di_rrst_n}
+C {lab_pin.sym} 20 430 0 1 {name=l402 sig_type=std_logic lab=di_rrst}
+C {lab_pin.sym} 20 400 0 1 {name=l403 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MN_RRST_DLY l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l404 sig_type=std_logic lab=di_rrst}
+C {lab_pin.sym} -20 540 0 0 {name=l405 sig_type=std_logic lab=di_rrst_n}
+C {lab_pin.sym} 20 570 0 1 {name=l406 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 540 0 1 {name=l407 sig_type=std_logic lab=VSS}
+T {one gate later than MP_RESET's edge} 90 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MP_RESET_DUMMY l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l408 sig_type=std_logic lab=bus}
+C {lab_pin.sym} 380 400 0 0 {name=l409 sig_type=std_logic lab=di_rrst}
+C {lab_pin.sym} 420 430 0 1 {name=l410 sig_type=std_logic lab=bus}
+C {lab_pin.sym} 420 400 0 1 {name=l411 sig_type=std_logic lab=VDD}
+T {half of MP_RESET, source and drain on the bus: takes back its channel charge} 490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MN_IDLE l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l420 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 400 0 0 {name=l421 sig_type=std_logic lab=di_ren_n}
+C {lab_pin.sym} 1620 430 0 1 {name=l422 sig_type=std_logic lab=IBUF}
+C {lab_pin.sym} 1620 400 0 1 {name=l423 sig_type=std_logic lab=VSS}
+T {copy of MN_CASC: IBUF keeps its current and level while REN is low, so isrc is never disturbed} 1690 390 0 0 0.2 0.2 {}
