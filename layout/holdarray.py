@@ -101,14 +101,18 @@ def inverter(x, y0, wn, wp):
     return pad
 
 
+# A input pull-up as strong as the N stack, so the driver input rises as fast as it falls
+NAND_PULL_UP = 2.0
+
+
 def nand(x, y0, tie=None):
     """NAND2 as two columns: B (second input, at x) and A (Q or QB, on top of the N stack)."""
     xa = x + 1.4
     pad_b = column(x, y0, 1.5, 1.0)
-    pad_a = column(xa, y0, 1.5, 1.0)
+    pad_a = column(xa, y0, 1.5, NAND_PULL_UP)
     to_vss(x + 0.07, y0, 1.5)
     to_vdd(x + 0.07, y0, 1.0)
-    to_vdd(xa + 0.07, y0, 1.0)
+    to_vdd(xa + 0.07, y0, NAND_PULL_UP)
     output(xa, y0, 1.5)
     box("m1", x + 0.58, y0 + Y_STACK - 0.125, x + 0.74, y0 + Y_N + 0.75)
     box("m1", xa + 0.07, y0 + Y_STACK - 0.125, xa + 0.23, y0 + Y_N + 0.75)
@@ -134,22 +138,38 @@ def driver(x, y0):
 
 
 def precharge(x, y0):
-    """Stacked PRE pair: top (x) from VDD to pre_mid, bottom (x + 2.66) from pre_mid to H."""
-    xb = x + 2.66
-    place(pmos(4, 2, 0.5), x, y0 + Y_P)
-    place(pmos(4, 2, 0.5), xb, y0 + Y_P)
+    """PRE pair and its dummy at one pitch: top (x) from VDD to pre_mid, bottom from pre_mid to H,
+    dummy (every diffusion on pre_mid) right of the bottom device."""
+    xb, xd = x + 2.66, x + 5.32
+    for device_x in (x, xb, xd):
+        place(pmos(4, 2, 0.5), device_x, y0 + Y_P)
+
+    # pair gates
     box("poly", x - 0.1, y0 + Y_BAR - 0.16, xb + 1.72, y0 + Y_P - 0.18)
     box("cont", x + 0.0, y0 + Y_BAR - 0.08, x + 0.16, y0 + Y_BAR + 0.08)
     box("m1", x - 0.05, y0 + Y_BAR - 0.13, x + 0.21, y0 + Y_BAR + 0.13)
+
+    # dummy gate, contact on the right towards the late inverter
+    box("poly", xd + 0.34, y0 + Y_BAR - 0.16, xd + 2.16, y0 + Y_P - 0.18)
+    box("cont", xd + 1.90, y0 + Y_BAR - 0.08, xd + 2.06, y0 + Y_BAR + 0.08)
+    box("m1", xd + 1.85, y0 + Y_BAR - 0.13, xd + 2.11, y0 + Y_BAR + 0.13)
+
+    # pre_mid: bottom outer diffusions and all of the dummy's, one Metal1 comb
     for finger in (0.07, 1.83):
         to_vdd(x + finger, y0, 2.0)
-        box("m1", xb + finger, y0 + Y_P + 1.0, xb + finger + 0.16, y0 + Y_P + 2.55)
-    box("m1", xb + 0.07, y0 + Y_P + 2.3, xb + 1.99, y0 + Y_P + 2.55)
+    for finger in (xb + 0.07, xb + 1.83, xd + 0.07, xd + 0.95, xd + 1.83):
+        box("m1", finger, y0 + Y_P + 1.0, finger + 0.16, y0 + Y_P + 2.55)
+    box("m1", xb + 0.07, y0 + Y_P + 2.3, xd + 1.99, y0 + Y_P + 2.55)
     via("m1", "m2", x + 1.03, y0 + Y_P + 0.4)
     via("m1", "m2", xb + 0.15, y0 + Y_P + 0.4)
     box("m2", x + 1.03, y0 + Y_P + 0.25, xb + 0.15, y0 + Y_P + 0.55)
+
     via("m1", "m4", xb + 1.03, y0 + Y_P + 1.0)
-    return (x + 0.08, y0 + Y_BAR), (xb + 1.03, y0 + Y_P + 1.0)
+    return (x + 0.08, y0 + Y_BAR), (xd + 1.98, y0 + Y_BAR), (xb + 1.03, y0 + Y_P + 1.0)
+
+
+# slice columns right of the PRE stage, the same in channel and dump slices
+X_LATE, X_WSEL, X_NAND, X_DRIVER = 9.6, 11.0, 13.8, 16.6
 
 
 def draw_slice(x, y0, kind, k=0):
@@ -159,35 +179,51 @@ def draw_slice(x, y0, kind, k=0):
     pins, hold = [], None
     if kind == "channel":
         pre_in = inverter(x, y0, 0.5, 0.75)
-        bar, hold = precharge(x + 1.5, y0)
+        bar, dummy_gate, hold = precharge(x + 1.5, y0)
         jog(x + 0.58, bar[0] + 0.1, bar[1])
-        wsel_in = inverter(x + 7.0, y0, 0.5, 0.75)
-        wsel_buf = inverter(x + 8.4, y0, 0.5, 0.75)
-        jog(x + 7.58, wsel_buf[0] + 0.1, wsel_buf[1])
+        # late inverter, fed on Metal1 under the pair, driving the dummy gate
+        late = inverter(x + X_LATE, y0, 0.5, 0.75)
+        jog(x + 0.58, late[0] + 0.1, late[1])
+        jog(dummy_gate[0] - 0.13, x + X_LATE + 0.74, dummy_gate[1])
+        wsel_in = inverter(x + X_WSEL, y0, 0.5, 0.75)
+        wsel_buf = inverter(x + X_WSEL + 1.4, y0, 0.5, 0.75)
+        jog(x + X_WSEL + 0.58, wsel_buf[0] + 0.1, wsel_buf[1])
         pins += [(f"PRE{k}", pre_in), (f"WSEL{k}", wsel_in)]
-    pad_b, pad_a = nand(x + 9.8, y0, tie=None if kind == "channel" else "VDD")
+    pad_b, pad_a = nand(x + X_NAND, y0, tie=None if kind == "channel" else "VDD")
     if kind == "channel":
-        jog(x + 8.98, pad_b[0] + 0.1, pad_b[1])
-    gate, out = driver(x + 12.6, y0)
-    jog(x + 11.78, gate[0] + 0.1, gate[1])
+        jog(x + X_WSEL + 1.98, pad_b[0] + 0.1, pad_b[1])
+    gate, out = driver(x + X_DRIVER, y0)
+    jog(x + X_NAND + 1.98, gate[0] + 0.1, gate[1])
     pins += [("Q", pad_a), (f"G{k}", out)] if kind == "channel" else [("QB", pad_a), ("GD", out)]
     return pins, hold
 
 
-# capacitor array: 2 x 16 units, columns k and 15 - k hold channel k, ringed by dummies
+# Signal tracks under the slices, top down, each with its pitch to the track above (VSS is a shield).
+# Q, QB and GD each run between shields, because each has a neighbour that would switch the other way.
+# The G lines switch one at a time, so they need no shield between them, only room.
+# Every WSEL and PRE line runs between shields too. Side by side, two neighbours rising together
+# lifted a line that its driver held high up to 0.2 V above VDD.
+G_PITCH, SHIELD_PITCH, INPUT_PITCH = 1.5, 1.5, 0.6
+TRACKS = ([("G0", 0.0)] + [(f"G{k}", G_PITCH) for k in range(1, 8)]
+          + [(name, SHIELD_PITCH) for name in ("VSS", "GD", "VSS", "Q", "VSS", "QB", "VSS")]
+          + [(name, INPUT_PITCH) for kind in ("WSEL", "PRE") for k in range(8) for name in (f"{kind}{k}", "VSS")])
+TRACK_TOP, TRACK_BOTTOM = 1.0, 0.7
+TRACK_DEPTH = sum(pitch for name, pitch in TRACKS)
+
+# capacitor array: 2 x 16 units, two mirrored columns for each channel, ringed by dummies
 MIM, PX, PY = 18.2, 22.6, 21.8
 COLUMNS, ROWS = 18, 4
 # one slice under each column, its hold tap midway between two column taps
-SLICE_Y, SLICE_PITCH, SLICE_X = 17.3, PX, 18.7
-BUS_Y, BUS_PITCH, BUS_HALF = 29.5, 1.4, 0.2
+SLICE_Y, SLICE_PITCH, SLICE_X = TRACK_BOTTOM + TRACK_DEPTH + TRACK_TOP, PX, 18.7
+BUS_Y, BUS_PITCH, BUS_HALF = SLICE_Y + 12.2, 1.4, 0.2
 AX, AY = 3.5, BUS_Y + 16 * BUS_PITCH + 5.0
 WIDTH = AX + COLUMNS * PX + 5.0
 unit = device("cmim", model="cap_cmim", w=f"{MIM}u", l=f"{MIM}u")
 
-
-def channel_of(column_index):
-    c = column_index - 1
-    return c if c < 8 else 15 - c
+# Channel of each active column, left to right. Each channel holds a mirrored pair of columns,
+# and channels written one after another sit at opposite depths, so a bowl-shaped gradient
+# does not order gain by channel.
+COLUMN_CHANNELS = (0, 2, 4, 6, 7, 5, 3, 1, 1, 3, 5, 7, 6, 4, 2, 0)
 
 
 def tie_dummy(x, y, side):
@@ -236,7 +272,7 @@ for j in range(COLUMNS):
         box("m5", cx - 0.5, y1 - 1.82, cx + 0.5, y1 - 1.2)
         box("via4", cx - 0.095, y1 - 1.605, cx + 0.095, y1 - 1.415)
         box("m4", cx - 0.25, y1 - 1.3, cx + 0.25, BUS_Y - BUS_HALF)
-        taps.append((channel_of(j), cx))
+        taps.append((COLUMN_CHANNELS[j - 1], cx))
 
 # slices along the bottom edge of the array: eight channels, the dump side, the QB loads
 ports = []
@@ -282,19 +318,37 @@ box("m5", spine - 0.5, SLICE_Y + 0.2, spine + 0.5, AY + 8.1 + 2.0)
 box("m5", AX + (COLUMNS - 1) * PX + MIM, AY + 8.1, spine + 0.5, AY + 10.1)
 via("m1", "m5", spine, SLICE_Y + 0.5)
 
-# signal tracks below the slices: G to the left edge, inputs to the right edge
-names = [f"G{k}" for k in range(8)] + ["GD", "Q", "QB"] + [f"WSEL{k}" for k in range(8)] + [f"PRE{k}" for k in range(8)]
-for t, name in enumerate(names):
-    y = SLICE_Y - 1.0 - t * 0.6
+# signal tracks below the slices: G and GD to the left edge, Q, QB and the inputs to the right edge.
+# QB runs as far left as Q, so the two see the same track and the same shields.
+# Every WSEL and PRE line starts at channel 0, so all eight of a kind carry the same load.
+q_from = min(p[0] for n, p in ports if n in ("Q", "QB")) - 0.2
+input_from = {kind: min(p[0] for n, p in ports if n.startswith(kind)) - 0.2 for kind in ("WSEL", "PRE")}
+shields = []
+y = SLICE_Y - TRACK_TOP
+for name, pitch in TRACKS:
+    y -= pitch
+    if name == "VSS":
+        box("m2", 0, y - 0.15, WIDTH - 1.0, y + 0.15)
+        box("via2", spine - 0.095, y - 0.095, spine + 0.095, y + 0.095)
+        shields.append(y)
+        continue
     xs = [p[0] for n, p in ports if n == name]
     left = name.startswith("G")
-    x0, x1 = (0, max(xs) + 0.2) if left else (min(xs) - 0.2, WIDTH)
+    if left:
+        x0, x1 = 0, max(xs) + 0.2
+    elif name in ("Q", "QB"):
+        x0, x1 = q_from, WIDTH
+    else:
+        x0, x1 = input_from[name.rstrip("0123456789")], WIDTH
     box("m2", x0, y - 0.15, x1, y + 0.15)
     label("m2", name, 0.1 if left else WIDTH - 0.1, y)
     for px, py in (p for n, p in ports if n == name):
         via("m1", "m3", px, py)
         box("m3", px - 0.15, y - 0.15, px + 0.15, py)
         box("via2", px - 0.095, y - 0.095, px + 0.095, y + 0.095)
+
+# shields tied to the VSS spine on Metal3
+box("m3", spine - 0.2, min(shields) - 0.2, spine + 0.2, SLICE_Y + 0.5)
 
 os.makedirs(os.path.join("build", "gds"), exist_ok=True)
 layout.write(os.path.join("build", "gds", "holdarray.gds"))

@@ -1,4 +1,4 @@
-# Picture of the drawn core: isrc, steer and holdarray side by side
+# Picture of the five drawn leaves side by side
 import argparse
 import os
 import sys
@@ -6,12 +6,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["isrc", "steer", "holdarray"]
+BLOCKS = ["isrc", "steer", "rsff", "holdarray", "readout"]
 GAP = 5.0
 WIDTH = 1000
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-parser = argparse.ArgumentParser(description="draw the core blocks side by side into one PNG")
+parser = argparse.ArgumentParser(description="draw the leaf blocks side by side into one PNG")
 parser.add_argument("--gds", default=os.path.join(root, "build", "gds"), help="folder holding BLOCK.gds")
 parser.add_argument("--out", default=os.path.join(root, "doc", "layout_core.png"))
 args = parser.parse_args()
