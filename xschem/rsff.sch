@@ -36,30 +36,30 @@ C {lab_pin.sym} 380 -660 0 0 {name=l14 sig_type=std_logic lab=di_start_n}
 C {lab_pin.sym} 420 -630 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -660 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {min buffer} 490 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MP_START_DLY1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MP_START_DLY1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -830 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -800 0 0 {name=l18 sig_type=std_logic lab=di_start_n}
 C {lab_pin.sym} 820 -770 0 1 {name=l19 sig_type=std_logic lab=di_start_d1}
 C {lab_pin.sym} 820 -800 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {long L sets pulse} 890 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -660 0 0 {name=MN_START_DLY1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 890 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -660 0 0 {name=MN_START_DLY1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -690 0 1 {name=l21 sig_type=std_logic lab=di_start_d1}
 C {lab_pin.sym} 780 -660 0 0 {name=l22 sig_type=std_logic lab=di_start_n}
 C {lab_pin.sym} 820 -630 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -660 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {long L sets pulse} 890 -670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP_START_DLY2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 890 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP_START_DLY2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -800 0 0 {name=l26 sig_type=std_logic lab=di_start_d1}
 C {lab_pin.sym} 1220 -770 0 1 {name=l27 sig_type=std_logic lab=di_start_dly}
 C {lab_pin.sym} 1220 -800 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {long L sets pulse} 1290 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -660 0 0 {name=MN_START_DLY2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 1290 -810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -660 0 0 {name=MN_START_DLY2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -690 0 1 {name=l29 sig_type=std_logic lab=di_start_dly}
 C {lab_pin.sym} 1180 -660 0 0 {name=l30 sig_type=std_logic lab=di_start_d1}
 C {lab_pin.sym} 1220 -630 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -660 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {long L sets pulse} 1290 -670 0 0 0.2 0.2 {}
+T {short L: its channel charge no longer kicks the output past the rails} 1290 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=MP_START_PULSE0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -800 0 0 {name=l34 sig_type=std_logic lab=di_start}
@@ -92,21 +92,6 @@ C {lab_pin.sym} 1620 -410 0 1 {name=l53 sig_type=std_logic lab=start_pulse_stack
 C {lab_pin.sym} 1580 -380 0 0 {name=l54 sig_type=std_logic lab=di_clr_n}
 C {lab_pin.sym} 1620 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -380 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} 2500 -600 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2500 -630 0 1 {name=l57 sig_type=std_logic lab=di_start_n}
-C {lab_pin.sym} 2500 -570 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} 2620 -600 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2620 -630 0 1 {name=l59 sig_type=std_logic lab=di_start}
-C {lab_pin.sym} 2620 -570 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {capa.sym} 2740 -600 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2740 -630 0 1 {name=l61 sig_type=std_logic lab=di_start_d1}
-C {lab_pin.sym} 2740 -570 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {capa.sym} 2860 -600 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2860 -630 0 1 {name=l63 sig_type=std_logic lab=di_start_dly}
-C {lab_pin.sym} 2860 -570 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 2980 -600 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2980 -630 0 1 {name=l65 sig_type=std_logic lab=di_set_n}
-C {lab_pin.sym} 2980 -570 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP_STOP_IN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l68 sig_type=std_logic lab=STOP}
@@ -131,30 +116,30 @@ C {lab_pin.sym} 380 -60 0 0 {name=l80 sig_type=std_logic lab=di_stop_n}
 C {lab_pin.sym} 420 -30 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -60 0 1 {name=l82 sig_type=std_logic lab=VSS}
 T {min buffer} 490 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MP_STOP_DLY1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MP_STOP_DLY1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l84 sig_type=std_logic lab=di_stop_n}
 C {lab_pin.sym} 820 -170 0 1 {name=l85 sig_type=std_logic lab=di_stop_d1}
 C {lab_pin.sym} 820 -200 0 1 {name=l86 sig_type=std_logic lab=VDD}
-T {long L sets pulse} 890 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -60 0 0 {name=MN_STOP_DLY1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 890 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -60 0 0 {name=MN_STOP_DLY1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 1 {name=l87 sig_type=std_logic lab=di_stop_d1}
 C {lab_pin.sym} 780 -60 0 0 {name=l88 sig_type=std_logic lab=di_stop_n}
 C {lab_pin.sym} 820 -30 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -60 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {long L sets pulse} 890 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP_STOP_DLY2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 890 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP_STOP_DLY2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l92 sig_type=std_logic lab=di_stop_d1}
 C {lab_pin.sym} 1220 -170 0 1 {name=l93 sig_type=std_logic lab=di_stop_dly}
 C {lab_pin.sym} 1220 -200 0 1 {name=l94 sig_type=std_logic lab=VDD}
-T {long L sets pulse} 1290 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=MN_STOP_DLY2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short L: its channel charge no longer kicks the output past the rails} 1290 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -60 0 0 {name=MN_STOP_DLY2 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -90 0 1 {name=l95 sig_type=std_logic lab=di_stop_dly}
 C {lab_pin.sym} 1180 -60 0 0 {name=l96 sig_type=std_logic lab=di_stop_d1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -60 0 1 {name=l98 sig_type=std_logic lab=VSS}
-T {long L sets pulse} 1290 -70 0 0 0.2 0.2 {}
+T {short L: its channel charge no longer kicks the output past the rails} 1290 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MP_STOP_PULSE0 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 -200 0 0 {name=l100 sig_type=std_logic lab=di_stop}
@@ -187,21 +172,6 @@ C {lab_pin.sym} 1620 190 0 1 {name=l119 sig_type=std_logic lab=stop_pulse_stack1
 C {lab_pin.sym} 1580 220 0 0 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 250 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 220 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {capa.sym} 2500 0 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2500 -30 0 1 {name=l123 sig_type=std_logic lab=di_stop_n}
-C {lab_pin.sym} 2500 30 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {capa.sym} 2620 0 0 0 {name=Cw7 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2620 -30 0 1 {name=l125 sig_type=std_logic lab=di_stop}
-C {lab_pin.sym} 2620 30 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {capa.sym} 2740 0 0 0 {name=Cw8 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2740 -30 0 1 {name=l127 sig_type=std_logic lab=di_stop_d1}
-C {lab_pin.sym} 2740 30 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {capa.sym} 2860 0 0 0 {name=Cw9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2860 -30 0 1 {name=l129 sig_type=std_logic lab=di_stop_dly}
-C {lab_pin.sym} 2860 30 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {capa.sym} 2980 0 0 0 {name=Cw10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2980 -30 0 1 {name=l131 sig_type=std_logic lab=di_reset_n}
-C {lab_pin.sym} 2980 30 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP_CLR_IN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l134 sig_type=std_logic lab=CLR}
@@ -214,9 +184,6 @@ C {lab_pin.sym} -20 540 0 0 {name=l138 sig_type=std_logic lab=CLR}
 C {lab_pin.sym} 20 570 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 540 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {local input buffer} 90 530 0 0 0.2 0.2 {}
-C {capa.sym} 400 600 0 0 {name=Cw11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 570 0 1 {name=l141 sig_type=std_logic lab=di_clr_n}
-C {lab_pin.sym} 400 630 0 1 {name=l142 sig_type=std_logic lab=VSS}
 T {NAND latch: the rising side drives the falling side through the output buffers,} 0 800 0 0 0.3 0.3 {}
 T {so both outputs are high for one NAND3 and two inverter delays. Feedback is a light copy, not Q itself} 0 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MP_LATCH_Q0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -331,51 +298,137 @@ C {lab_pin.sym} 1380 1740 0 0 {name=l220 sig_type=std_logic lab=do_qb_n}
 C {lab_pin.sym} 1420 1770 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1740 0 1 {name=l222 sig_type=std_logic lab=VSS}
 T {8 NAND inputs + wire} 1490 1730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MP_Q_FB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1300 0 0 {name=MP_Q_FB l=0.13u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1270 0 1 {name=l223 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1300 0 0 {name=l224 sig_type=std_logic lab=do_q_n}
 C {lab_pin.sym} 1020 1330 0 1 {name=l225 sig_type=std_logic lab=do_q_fb}
 C {lab_pin.sym} 1020 1300 0 1 {name=l226 sig_type=std_logic lab=VDD}
-T {sets overlap} 1090 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=MN_Q_FB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5x: wins back the overlap the stack loads add} 1090 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1440 0 0 {name=MN_Q_FB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1410 0 1 {name=l227 sig_type=std_logic lab=do_q_fb}
 C {lab_pin.sym} 980 1440 0 0 {name=l228 sig_type=std_logic lab=do_q_n}
 C {lab_pin.sym} 1020 1470 0 1 {name=l229 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1440 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {sets overlap} 1090 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MP_QB_FB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5x: wins back the overlap the stack loads add} 1090 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MP_QB_FB l=0.13u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1870 0 1 {name=l231 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 1900 0 0 {name=l232 sig_type=std_logic lab=do_qb_n}
 C {lab_pin.sym} 1020 1930 0 1 {name=l233 sig_type=std_logic lab=do_qb_fb}
 C {lab_pin.sym} 1020 1900 0 1 {name=l234 sig_type=std_logic lab=VDD}
-T {sets overlap} 1090 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2040 0 0 {name=MN_QB_FB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5x: wins back the overlap the stack loads add} 1090 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2040 0 0 {name=MN_QB_FB l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 2010 0 1 {name=l235 sig_type=std_logic lab=do_qb_fb}
 C {lab_pin.sym} 980 2040 0 0 {name=l236 sig_type=std_logic lab=do_qb_n}
 C {lab_pin.sym} 1020 2070 0 1 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 2040 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {sets overlap} 1090 2030 0 0 0.2 0.2 {}
-C {capa.sym} 1900 1400 0 0 {name=Cw12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1900 1370 0 1 {name=l239 sig_type=std_logic lab=do_q_int}
-C {lab_pin.sym} 1900 1430 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {capa.sym} 2020 1400 0 0 {name=Cw13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2020 1370 0 1 {name=l241 sig_type=std_logic lab=do_q_n}
-C {lab_pin.sym} 2020 1430 0 1 {name=l242 sig_type=std_logic lab=VSS}
-C {capa.sym} 2140 1400 0 0 {name=Cw14 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2140 1370 0 1 {name=l243 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2140 1430 0 1 {name=l244 sig_type=std_logic lab=VSS}
-C {capa.sym} 2260 1400 0 0 {name=Cw15 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2260 1370 0 1 {name=l245 sig_type=std_logic lab=do_q_fb}
-C {lab_pin.sym} 2260 1430 0 1 {name=l246 sig_type=std_logic lab=VSS}
-C {capa.sym} 2380 1400 0 0 {name=Cw16 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2380 1370 0 1 {name=l247 sig_type=std_logic lab=do_qb_int}
-C {lab_pin.sym} 2380 1430 0 1 {name=l248 sig_type=std_logic lab=VSS}
-C {capa.sym} 2500 1400 0 0 {name=Cw17 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2500 1370 0 1 {name=l249 sig_type=std_logic lab=do_qb_n}
-C {lab_pin.sym} 2500 1430 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {capa.sym} 2620 1400 0 0 {name=Cw18 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2620 1370 0 1 {name=l251 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2620 1430 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {capa.sym} 2740 1400 0 0 {name=Cw19 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2740 1370 0 1 {name=l253 sig_type=std_logic lab=do_qb_fb}
-C {lab_pin.sym} 2740 1430 0 1 {name=l254 sig_type=std_logic lab=VSS}
+T {1.5x: wins back the overlap the stack loads add} 1090 2030 0 0 0.2 0.2 {}
+T {delay loads: MOS capacitors, drain, source and bulk on their rail} 2400 -1250 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1100 0 0 {name=MP_START_CAP0 l=1u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -1130 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -1100 0 0 {name=l240 sig_type=std_logic lab=di_start_n}
+C {lab_pin.sym} 2420 -1070 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -1100 0 1 {name=l242 sig_type=std_logic lab=VDD}
+T {slows the buffer's input edge, so di_start stays inside the rails} 2490 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -960 0 0 {name=MN_START_CAP0 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -990 0 1 {name=l243 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 -960 0 0 {name=l244 sig_type=std_logic lab=di_start_n}
+C {lab_pin.sym} 2420 -930 0 1 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -960 0 1 {name=l246 sig_type=std_logic lab=VSS}
+T {pairs with the pmos above} 2490 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -820 0 0 {name=MP_START_CAP1 l=0.8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -850 0 1 {name=l247 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -820 0 0 {name=l248 sig_type=std_logic lab=di_start_d1}
+C {lab_pin.sym} 2420 -790 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -820 0 1 {name=l250 sig_type=std_logic lab=VDD}
+T {sets the rise of d1, and so the pulse width} 2490 -830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -680 0 0 {name=MN_START_CAP1 l=0.8u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -710 0 1 {name=l251 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 -680 0 0 {name=l252 sig_type=std_logic lab=di_start_d1}
+C {lab_pin.sym} 2420 -650 0 1 {name=l253 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -680 0 1 {name=l254 sig_type=std_logic lab=VSS}
+T {pairs with the pmos above} 2490 -690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -540 0 0 {name=MN_START_CAP2 l=0.8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -570 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 -540 0 0 {name=l256 sig_type=std_logic lab=di_start_dly}
+C {lab_pin.sym} 2420 -510 0 1 {name=l257 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -540 0 1 {name=l258 sig_type=std_logic lab=VSS}
+T {sets the fall of dly, and so the pulse width} 2490 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MP_START_CAP2 l=0.8u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 1 {name=l259 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -400 0 0 {name=l260 sig_type=std_logic lab=di_start_dly}
+C {lab_pin.sym} 2420 -370 0 1 {name=l261 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -400 0 1 {name=l262 sig_type=std_logic lab=VDD}
+T {pairs with the nmos above} 2490 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -260 0 0 {name=MP_START_PULSE_HOLD l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -290 0 1 {name=l263 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -260 0 0 {name=l264 sig_type=std_logic lab=start_pulse_stack1}
+C {lab_pin.sym} 2420 -230 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -260 0 1 {name=l266 sig_type=std_logic lab=VDD}
+T {holds the stack node when CLR turns its foot off} 2490 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MP_STOP_CAP0 l=1u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l267 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 400 0 0 {name=l268 sig_type=std_logic lab=di_stop_n}
+C {lab_pin.sym} 2420 430 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 400 0 1 {name=l270 sig_type=std_logic lab=VDD}
+T {slows the buffer's input edge, so di_stop stays inside the rails} 2490 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=MN_STOP_CAP0 l=1u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 510 0 1 {name=l271 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 540 0 0 {name=l272 sig_type=std_logic lab=di_stop_n}
+C {lab_pin.sym} 2420 570 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 540 0 1 {name=l274 sig_type=std_logic lab=VSS}
+T {pairs with the pmos above} 2490 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 680 0 0 {name=MP_STOP_CAP1 l=0.8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 650 0 1 {name=l275 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 680 0 0 {name=l276 sig_type=std_logic lab=di_stop_d1}
+C {lab_pin.sym} 2420 710 0 1 {name=l277 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 680 0 1 {name=l278 sig_type=std_logic lab=VDD}
+T {sets the rise of d1, and so the pulse width} 2490 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 820 0 0 {name=MN_STOP_CAP1 l=0.8u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 790 0 1 {name=l279 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 820 0 0 {name=l280 sig_type=std_logic lab=di_stop_d1}
+C {lab_pin.sym} 2420 850 0 1 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 820 0 1 {name=l282 sig_type=std_logic lab=VSS}
+T {pairs with the pmos above} 2490 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 960 0 0 {name=MN_STOP_CAP2 l=0.8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 930 0 1 {name=l283 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 960 0 0 {name=l284 sig_type=std_logic lab=di_stop_dly}
+C {lab_pin.sym} 2420 990 0 1 {name=l285 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 960 0 1 {name=l286 sig_type=std_logic lab=VSS}
+T {sets the fall of dly, and so the pulse width} 2490 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=MP_STOP_CAP2 l=0.8u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=l287 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 1100 0 0 {name=l288 sig_type=std_logic lab=di_stop_dly}
+C {lab_pin.sym} 2420 1130 0 1 {name=l289 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1100 0 1 {name=l290 sig_type=std_logic lab=VDD}
+T {pairs with the nmos above} 2490 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1240 0 0 {name=MP_STOP_PULSE_HOLD l=0.5u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1210 0 1 {name=l291 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 1240 0 0 {name=l292 sig_type=std_logic lab=stop_pulse_stack1}
+C {lab_pin.sym} 2420 1270 0 1 {name=l293 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1240 0 1 {name=l294 sig_type=std_logic lab=VDD}
+T {holds the stack node when CLR turns its foot off} 2490 1230 0 0 0.2 0.2 {}
+T {stack node loads: a node left floating at VSS when a gate falls is kicked below it} 700 2200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2400 0 0 {name=MP_LATCH_Q_HOLD0 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2370 0 1 {name=l295 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 2400 0 0 {name=l296 sig_type=std_logic lab=latch_q_stack0}
+C {lab_pin.sym} 720 2430 0 1 {name=l297 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 2400 0 1 {name=l298 sig_type=std_logic lab=VDD}
+T {inverted at VSS, it holds the node near VSS} 790 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=MP_LATCH_Q_HOLD1 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l299 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2400 0 0 {name=l300 sig_type=std_logic lab=latch_q_stack1}
+C {lab_pin.sym} 1220 2430 0 1 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2400 0 1 {name=l302 sig_type=std_logic lab=VDD}
+T {inverted at VSS, it holds the node near VSS} 1290 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2700 0 0 {name=MP_LATCH_QB_HOLD0 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2670 0 1 {name=l303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 2700 0 0 {name=l304 sig_type=std_logic lab=latch_qb_stack0}
+C {lab_pin.sym} 720 2730 0 1 {name=l305 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 720 2700 0 1 {name=l306 sig_type=std_logic lab=VDD}
+T {inverted at VSS, it holds the node near VSS} 790 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MP_LATCH_QB_HOLD1 l=0.6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 1 {name=l307 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2700 0 0 {name=l308 sig_type=std_logic lab=latch_qb_stack1}
+C {lab_pin.sym} 1220 2730 0 1 {name=l309 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2700 0 1 {name=l310 sig_type=std_logic lab=VDD}
+T {inverted at VSS, it holds the node near VSS} 1290 2690 0 0 0.2 0.2 {}
