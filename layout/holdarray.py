@@ -168,8 +168,24 @@ def precharge(x, y0):
     return (x + 0.08, y0 + Y_BAR), (xd + 1.98, y0 + Y_BAR), (xb + 1.03, y0 + Y_P + 1.0)
 
 
+def stack_hold(x, y0, stack_x):
+    """PMOS load, 1 by 0.6 um, gate on the NAND stack node, source, drain and well on VDD: inverted
+    while the node sits at VSS, so a falling WSEL cannot kick it below VSS. Its gate reaches the
+    stack node on Metal2 under the driver."""
+    place(pmos(1.0, 1, 0.6), x, y0 + Y_P)
+    box("poly", x + 0.34, y0 + Y_GATE - 0.15, x + 0.94, y0 + Y_P)
+    box("cont", x + 0.56, y0 + Y_GATE - 0.08, x + 0.72, y0 + Y_GATE + 0.08)
+    box("m1", x + 0.49, y0 + Y_GATE - 0.15, x + 0.79, y0 + Y_GATE + 0.15)
+    box("m1", x + 0.56, y0 + Y_STACK, x + 0.72, y0 + Y_GATE)
+    for finger in (0.07, 1.05):
+        to_vdd(x + finger, y0, 1.0)
+    via("m1", "m2", stack_x, y0 + Y_STACK)
+    via("m1", "m2", x + 0.64, y0 + Y_STACK)
+    box("m2", stack_x, y0 + Y_STACK - 0.15, x + 0.64, y0 + Y_STACK + 0.15)
+
+
 # slice columns right of the PRE stage, the same in channel and dump slices
-X_LATE, X_WSEL, X_NAND, X_DRIVER = 9.6, 11.0, 13.8, 16.6
+X_LATE, X_WSEL, X_NAND, X_DRIVER, X_HOLD = 9.6, 11.0, 13.8, 16.6, 19.4
 
 
 def draw_slice(x, y0, kind, k=0):
@@ -192,6 +208,7 @@ def draw_slice(x, y0, kind, k=0):
     pad_b, pad_a = nand(x + X_NAND, y0, tie=None if kind == "channel" else "VDD")
     if kind == "channel":
         jog(x + X_WSEL + 1.98, pad_b[0] + 0.1, pad_b[1])
+        stack_hold(x + X_HOLD, y0, x + X_NAND + 1.105)
     gate, out = driver(x + X_DRIVER, y0)
     jog(x + X_NAND + 1.98, gate[0] + 0.1, gate[1])
     pins += [("Q", pad_a), (f"G{k}", out)] if kind == "channel" else [("QB", pad_a), ("GD", out)]

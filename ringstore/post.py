@@ -196,6 +196,8 @@ def rangestep(columns, record):
         figures[f"to_r{to}_first_mv"] = first
         figures[f"to_r{to}_settled_mv"] = settled
     figures["range_step_mv"] = max(abs(a - b) for a, b in zip(steps[0::2], steps[1::2]))
+    # the same interval in both ranges: the step ratio is the source's current ratio, 14 units to 8
+    figures["range_ratio"] = figures["to_r1_settled_mv"] / figures["to_r2_settled_mv"]
     return figures
 
 
@@ -229,11 +231,20 @@ def overlap(columns, record):
 
 
 def settle(columns, record):
+    """Slowest read into 2 pF, and the reads that land on the wrong side of the midpoint between the
+    lowest and highest reading for what was written to the channel they select: a channel written
+    with a START reads high, one left at its precharge level reads low."""
     t, out = columns["time"], columns["v(out)"]
     worst = 0.0
     for read in record["reads"]:
         worst = max(worst, measure.settle_ns(t, out, read["rsel_ns"] * NS, read["sample_ns"] * NS))
-    return {"settle_ns": worst}
+    discharged = [read["write"]["interval_ns"] != 0.0 for read in record["reads"]]
+    if all(discharged) or not any(discharged):
+        raise measure.MeasurementError("settle needs reads of discharged and of undischarged channels")
+    values = readings(columns, record["reads"])
+    middle = (values.max() + values.min()) / 2
+    errors = sum(1 for value, high in zip(values, discharged) if (value > middle) != high)
+    return {"settle_ns": worst, "select_errors": errors}
 
 
 def power(columns, record):

@@ -250,6 +250,39 @@ def test_settle_takes_the_slowest_read_in_either_order():
     assert post.settle(settle_columns(record, taus[::-1]), record)["settle_ns"] == pytest.approx(slow, abs=0.1)
 
 
+def select_columns(record, readings_mv):
+    """OUT at 2.2 V at each reset sample, stepping down by the reading at RSEL and back at the end."""
+    times, values = [0.0], [2.2]
+    for read, reading in zip(record["reads"], readings_mv):
+        edge, end = read["rsel_ns"] * NS, read["sample_ns"] * NS + 1 * NS
+        times += [edge, edge + 0.1 * NS, end, end + 0.1 * NS]
+        values += [2.2, 2.2 - reading * 1e-3, 2.2 - reading * 1e-3, 2.2]
+    times.append(record["stop_ns"] * NS)
+    values.append(2.2)
+    return {"time": np.array(times), "v(out)": np.array(values)}
+
+
+def test_settle_counts_reads_that_land_on_the_wrong_side_for_their_channel():
+    record = schedule.settle().record()
+    written = [read["write"]["interval_ns"] != 0.0 for read in record["reads"]]
+    assert written == [False, True, False, True, False]
+    right = [-5.0, 250.0, -5.0, 270.0, -5.0]
+    assert post.settle(select_columns(record, right), record)["select_errors"] == 0
+    # channels 1 and 2 read each other's hold node: the second read of each kind is swapped
+    crossed = [270.0, 250.0, -5.0, -5.0, -5.0]
+    assert post.settle(select_columns(record, crossed), record)["select_errors"] == 2
+    assert post.settle(select_columns(record, crossed[::-1]), record)["select_errors"] == 2
+    inverted = [250.0, -5.0, 270.0, -5.0, -5.0]
+    assert post.settle(select_columns(record, inverted), record)["select_errors"] == 4
+
+
+def test_settle_refuses_reads_of_one_kind_only():
+    record = schedule.settle().record()
+    record = dict(record, reads=[read for read in record["reads"] if read["write"]["interval_ns"] == 0.0])
+    with pytest.raises(measure.MeasurementError):
+        post.settle(select_columns(record, [-5.0] * len(record["reads"])), record)
+
+
 def droop_columns(record, drops_mv):
     t = np.array([0.0, record["stop_ns"] * NS])
     columns = {"time": t}
@@ -277,6 +310,7 @@ def test_rangestep_takes_the_worse_change_between_first_and_settled_writes(steps
     assert figures["range_step_mv"] == pytest.approx(worst, abs=1e-6)
     assert figures["to_r2_first_mv"] == pytest.approx(steps[0])
     assert figures["to_r1_settled_mv"] == pytest.approx(steps[3])
+    assert figures["range_ratio"] == pytest.approx(37.0 / 70.0)
 
 
 def test_rangestep_refuses_a_record_without_its_four_writes():
