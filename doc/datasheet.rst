@@ -94,7 +94,7 @@ Analog core:
      - high connects hold node k to the read bus
    * - RRST
      - digital in
-     - high resets the read bus to VDD
+     - high holds the read bus at VDD; the sequencer keeps it high whenever no read slot runs
    * - REN
      - digital in
      - high biases the buffer; low turns it off and pulls OUT low
@@ -127,7 +127,8 @@ Sequencer:
      - high lets the converter write one channel a slot
    * - RANGE_SEL
      - in
-     - the range wanted, passed to RANGE at a slot edge while writing is stopped and no readout runs
+     - the range wanted, passed to RANGE at a slot edge while writing is stopped and no readout
+       runs; the next write comes two slots later
    * - READ_REQ
      - in
      - a level: finish the slot, stop writing, read every finished result, resume
@@ -143,10 +144,10 @@ Sequencer:
        minus the signal sample
    * - BUSY
      - out
-     - high from a read request until writing resumes
+     - high from a read request until the first slot edge after REN falls
    * - BX_ERROR
      - out
-     - one period high after a BX at a wrong phase
+     - one period high after a BX at a wrong phase or where one was due and none came
 
 Operating conditions
 --------------------
@@ -185,7 +186,7 @@ Operating conditions
 
 VDD must be a quiet analog supply. The hold capacitors are precharged to VDD and the read bus is
 reset to VDD microseconds later, so a change of VDD between a write and its read goes into the
-reading at 0.93 to 0.99 mV per mV (``doc/supply.rst``).
+reading at 0.95 to 0.98 mV per mV (``doc/supply.rst``).
 
 Timing
 ------
@@ -212,36 +213,38 @@ least 2.5 ns before CLR, which the ranges' 20 ns and 35 ns leave with margin.
 
 In continuous writing the memory holds the seven latest results and the one in progress, because a
 channel is precharged for the whole slot before its write. A read request (or RUN low) stops writing
-at the next edge -1. REN then rises, and 20 periods later the reads begin, oldest result first, one
-read slot of 22 periods (110 ns) each:
+at the next edge -1. REN then rises onto a bus that RRST holds at VDD, and 20 periods later the reads
+begin, oldest result first, one read slot of 22 periods (110 ns) each:
 
 ::
 
    period        0   2   4   6   8   10  12  14  16  18  20  22
-   RRST      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾‾
-   SAMPLE_R  ________________________/‾\_________________________
+   RRST      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾
+   SAMPLE_R  ______________________/‾\___________________________
    RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
    SAMPLE_S  ____________________________________________/‾\_____
    PRE k     ________________________________________________/‾‾‾
 
-RRST holds the bus at VDD for 45 ns, the reset level is sampled one period after RRST falls, RSEL_k
-connects the hold node one period later, and the signal is sampled one period before RSEL_k falls.
-A read is destructive, so each result is read exactly once, and the channel is precharged right
-after its read. A readout of seven results takes 174 periods (0.87 us) from the stop, and writing
-resumes at the next edge -1 after it, on the channel after the newest result. The full rules and the sequencer's bench are in
-``doc/sequencer.rst``.
+The reset level is sampled 45 ns into the slot while RRST still holds the bus, RRST lets go one
+period later, RSEL_k connects the hold node one period after that, and the signal is sampled one
+period before RSEL_k falls. The ADC takes both samples at the strobes' rising edges. A read is
+destructive, so each result is read exactly once, and the channel is precharged right after its
+read. REN falls two periods after the last RSEL, with RRST back on the bus, so REN never moves while
+the bus floats. A readout of seven results keeps REN high for 175 periods (0.875 us), and writing
+resumes at the first edge -1 after REN falls, on the channel after the newest result. The full rules
+and the sequencer's bench are in ``doc/sequencer.rst``.
 
 Electrical characteristics
 --------------------------
 
-The reading is the reset sample minus the signal sample at OUT. Every figure below names its
-source: "extracted" figures come from ngspice runs in which ``isrc``, ``steer`` and ``holdarray``
-are their extracted layouts (capacitance only) while ``rsff``, ``readout`` and the top level are
-schematics with estimated wire loads; "model" figures come from ``ringstore/model.py`` built from
-block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit 478c94d
-(``signoff run signoff/ringstore.toml``, 29 minutes on 8 cores) and, for the model, ``make
-model-records`` on the same commit. The slopes come from the ``whole`` bench's fit over its eight
-channels in each range. Corners are named as in the table below.
+The reading is the reset sample minus the signal sample at OUT. Every figure below comes from
+ngspice runs in which all five leaves (``isrc``, ``steer``, ``rsff``, ``holdarray`` and
+``readout``) are their extracted layouts (capacitance only) and the top level joining them is the
+SPICE netlist with estimated wire loads, or, where marked "model", from ``ringstore/model.py``
+built from block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit
+57ddd2d (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on the same
+commit. The slopes and intercepts come from the ``whole`` bench's fit over its eight channels in
+each range. Corners are named as in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -298,39 +301,63 @@ channels in each range. Corners are named as in the table below.
      - extracted, ``whole``
    * - slope at OUT, range 1 (mV/ns)
      -
-     - 13.08
-     - 11.90
-     - 14.57
-     - 14.40
-     - 12.02
+     - 13.04
+     - 11.86
+     - 14.63
+     - 14.42
+     - 11.97
      - extracted, ``whole``
    * - slope at OUT, range 2 (mV/ns)
      -
-     - 7.47
-     - 6.80
-     - 8.34
+     - 7.46
+     - 6.78
+     - 8.36
      - 8.25
      - 6.85
      - extracted, ``whole``
+   * - intercept, range 1 (mV)
+     -
+     - -5.79
+     - -3.89
+     - -7.44
+     - -5.20
+     - -6.38
+     - extracted, ``whole``
+   * - intercept, range 2 (mV)
+     -
+     - -5.86
+     - -4.20
+     - -7.34
+     - -5.30
+     - -6.44
+     - extracted, ``whole``
+   * - largest distance of a reading from its range's line (ns)
+     - 0.05 (own)
+     - 0.010
+     - 0.018
+     - 0.030
+     - 0.012
+     - 0.009
+     - extracted, ``whole``
    * - deviation from the best-fit line, range 1, 5 to 20 ns (ns)
      - 0.25
-     - 0.018
+     - 0.002
      - 0.012
-     - 0.003
-     - 0.003
-     - 0.027
+     - 0.001
+     - 0.007
+     - 0.002
      - extracted, ``linearity``
    * - deviation from the best-fit line, range 2, 5 to 35 ns (ns)
      - 0.35
-     - 0.061
-     - 0.053
-     - 0.016
-     - 0.055
-     - 0.056
+     - 0.003
+     - 0.002
+     - 0.014
+     - 0.004
+     - 0.001
      - extracted, ``linearity``
    * - gain spread over the eight channels at 18 ns, 10 mismatch samples (%)
      - 1
-     - 0.22 to 0.59
+     - 0.29 to 0.43
      -
      -
      -
@@ -338,7 +365,7 @@ channels in each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - change of a reading between the two read orders, 10 mismatch samples (mV)
      - 0.1 (own)
-     - 0.17 to 0.21
+     - 0.034 to 0.047
      -
      -
      -
@@ -346,31 +373,47 @@ channels in each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - droop of a held channel in 5 us at 125 C (mV)
      - 10
-     - 2.42
-     - 0.88
-     - 8.26
-     - 1.68
-     - 3.82
+     - 1.28
+     - 0.33
+     - 5.43
+     - 0.68
+     - 2.47
      - extracted, ``droop``
    * - change of a held channel while the other seven are written (mV)
      - 2
-     - 0.061
-     - 0.042
-     - 0.565
-     - 0.171
-     - 0.040
+     - 0.025
+     - 0.021
+     - 0.079
+     - 0.004
+     - 0.021
      - extracted, ``xtalk``
    * - read settling into 2 pF to 1 mV (ns)
      - 50
-     - 13.8
-     - 15.2
-     - 13.0
-     - 25.6
-     - 9.4
+     - 12.8
+     - 14.7
+     - 10.2
+     - 19.2
+     - 8.2
      - extracted, ``settle``
+   * - movement of OUT over the 2 ns before a reset strobe (mV)
+     - 0.05 (own)
+     - 0.0001
+     - 0.0001
+     - 0.0011
+     - 0.0015
+     - 0.0000
+     - extracted, ``whole``
+   * - first write after a range change against a settled one, at the hold node (mV)
+     - 0.1 (own)
+     - 0.001
+     - 0.039
+     - 0.002
+     - 0.019
+     - 0.001
+     - extracted, ``rangestep``
    * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
      - 0.7
-     - 0.553
+     - 0.551
      -
      -
      -
@@ -378,36 +421,67 @@ channels in each range. Corners are named as in the table below.
      - extracted, ``power``
    * - timing noise, worse range (ns rms)
      - 0.1 (stretch)
-     - 0.045
-     - 0.044
-     - 0.047
-     - 0.051
-     - 0.040
+     - 0.060
+     - 0.057
+     - 0.062
+     - 0.068
+     - 0.053
      - extracted, ``noise`` (.noise estimate)
    * - model slope against the transistors, worse range (%)
      - 1
-     - 0.22
-     - 0.20
-     - 0.02
-     - 0.35
+     - 0.06
+     - 0.07
+     - 0.05
      - 0.15
+     - 0.03
      - model and extracted, ``model``
+   * - largest voltage across an lv device, less VDD (V)
+     - 0.15 (own)
+     - 0.121
+     - 0.146
+     - 0.111
+     - 0.102
+     - 0.141
+     - extracted, ``whole``
+   * - switch gates both high at a change, shortest (ps)
+     - 50 min (own)
+     - 149
+     - 233
+     - 113
+     - 179
+     - 122
+     - extracted, ``overlap``
+   * - switch gates both high at a change, longest (ps)
+     - 300 (own)
+     - 171
+     - 268
+     - 128
+     - 213
+     - 142
+     - extracted, ``overlap``
+   * - slowest 10 to 90 % edge at a switch gate (ps)
+     - 150 (own)
+     - 78
+     - 110
+     - 62
+     - 108
+     - 58
+     - extracted, ``overlap``
 
+The rows marked "own" are the project's own (``signoff/ringstore.toml``), not the specification's.
 The timing noise is an estimate from .noise (source and switch noise integrated over the interval,
-kT/C and the follower), because ngspice's devices are silent in transient. The read-order row is
-the project's own. It is missed after three recorded attempts (``doc/failures/read_order.rst``): a
-held node drifts up by about 0.1 mV per microsecond at tt, so a channel read later reads slightly
-less.
+kT/C, and the follower in both samples of a reading), because ngspice's devices are silent in
+transient.
 
-Every reading carries a fixed pedestal. After RRST falls the read bus floats and OUT climbs at 2.3
-to 2.9 mV/ns, and the reset sample, taken one period later, sits 14 to 18 mV up that ramp (``settle``
-at tt and fs_hot_low, extracted, commit 8948a63). The
-pedestal is the same in every read of a corner, because the sequencer takes every strobe from the
-same clock, so it shows up as an offset of the transfer and not as a gain or linearity error.
+The intercept is where the line through a range's eight readings crosses zero interval. It is the
+reading at zero interval, the switching offset and the precharge's turn-off step together, and a
+back-end subtracts it with the slope. It is a few millivolts negative at every corner, the same in
+both ranges within 0.3 mV. The reset level is sampled while RRST still holds the read bus, so no
+ramp of OUT enters it.
 
-The supply sensitivity is 0.93 to 0.99 mV per mV of VDD change between a write and its read, which
-is 0.07 ns per mV in range 1 and 0.12 ns per mV in range 2 (``supply`` bench, extracted, commit
-9c10969, ``doc/supply.rst``).
+The supply sensitivity is 0.95 to 0.98 mV per mV of VDD change between a write and its read, which
+through the slope at OUT is 0.065 to 0.082 ns per mV in range 1 and 0.114 to 0.144 ns per mV in range 2
+(``supply`` bench, ``doc/supply.rst``).
 
 Transfer and DNL
 ----------------
@@ -428,52 +502,58 @@ under mismatch is the ``spread`` figure above.
 Layout and area
 ---------------
 
-``isrc``, ``steer`` and ``holdarray`` are drawn by KLayout scripts from the kit's PCells, with the
-source units in one common-centroid row, the nine switches in one row with the dump switch in the
-middle, and the 32 capacitor units in two rows of 16 with columns k and 15 - k per channel and a
-ring of dummies. Each block is DRC clean and LVS matched (``signoff run signoff/BLOCK.toml``).
-``rsff`` and ``readout`` are not drawn yet, and the top level joining the blocks is the SPICE
-netlist, so the area of the whole IP is not known yet.
+All five leaves are drawn by KLayout scripts from the kit's PCells: the source units in one
+common-centroid row, the nine switches in one row with the dump switch in the middle, the
+flip-flop as two mirrored halves so Q and QB see the same wiring, the 32 capacitor units in two rows
+of 16 with mirrored column pairs that take channels 0, 2, 4, 6, 7, 5, 3, 1 from the outside in and
+a ring of dummies, and the eight read-select slices on a shielded bus with the hv follower and its
+bias behind a guard ring. Each block is DRC clean and LVS matched (``signoff run
+signoff/BLOCK.toml``). signoff's DRC runs the kit's KLayout deck without its antenna rules, and its
+density rules only on cells marked dense, which none of these is. The top level joining the blocks
+is still the SPICE netlist, so the area of the whole IP, with the wiring between blocks, is not
+known yet.
 
 .. list-table::
    :header-rows: 1
 
    * - block
-     - size (um)
      - area (um2)
-     - source
+     - extracted wiring (fF)
+     - drawn as
    * - ``isrc``
-     - 90.2 x 26.5
      - 2,393
-     - drawn, commit 9c10969
+     - 171
+     - 14 source units and the range leg in one common-centroid row, cascodes and mirrors beside it
    * - ``steer``
-     - 23.1 x 10.6
      - 244
-     - drawn, commit 9c10969
+     - 21
+     - the nine switches in one row, the dump switch in the middle
+   * - ``rsff``
+     - 718
+     - 67
+     - two mirrored halves, Q and QB on equal wires
    * - ``holdarray``
-     - 415.8 x 143.0
-     - 59,436
-     - drawn, commit 9c10969
-   * - drawn core (sum of the three)
+     - 69,685
+     - 3276
+     - 32 capacitor units in mirrored column pairs within a dummy ring, ten slices along one edge
+   * - ``readout``
+     - 748
+     - 80
+     - eight select slices on a shielded bus, the hv follower and its bias behind a guard ring
+   * - the five leaves
+     - 73,788
      -
-     - 62,073
-     -
-   * - ``sequencer``
-     - 240 x 240 die, 1,661 cells
-     - 57,583 (die), 40,966 (core rows)
-     - routed by the ``flow`` bench, commit 478c94d
-   * - ``rsff``, ``readout``
-     -
-     - not drawn
-     -
+     - without the wiring between blocks
+
+From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 57ddd2d.
 
 .. image:: layout_core.png
 
 .. image:: sequencer_layout.png
 
-The pictures are made by ``make picture`` from the GDS of the core blocks and by ``make
+The pictures are made by ``make picture`` from the GDS of the five leaves and by ``make
 flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``build/flow``.
 
-The sequencer meets timing at 200 MHz with a 5 % derate: 0.408 ns of setup slack at the slow
-corner (1.08 V, 125 C) and 0.074 ns of hold slack at the fast corner (1.32 V, -40 C), routed with
-no violation (``flow`` bench, commit 478c94d).
+The sequencer meets timing at 200 MHz with a 5 % derate: 0.436 ns of setup slack at the slow
+corner (1.08 V, 125 C) and 0.072 ns of hold slack at the fast corner (1.32 V, -40 C), routed with
+no violation (``flow`` bench, the clean-clone run of commit 57ddd2d).

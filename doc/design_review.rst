@@ -8,8 +8,10 @@ show. A second reading of the plan added cases C1 and C2, and the review of the 
 added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequencer's part of the
 plan was reviewed on its own, edge by edge (S1 to S5). F1 was found by the sequencer's bench and F2
 by the first clean-clone run with the sequencer co-simulated. F3 was seen in the waveforms of that
-bench once it ran at every corner. The table keeps each finding, the fix
-that went into the plan or the design, and the bench or run that covers it now.
+bench once it ran at every corner. G1 to G12 and T6 come from a review of the finished
+specification and of the trim DAC and macro plan, and H1 to H6 were found while repairing them and
+drawing ``rsff`` and ``readout``. The table keeps each finding, the fix that went into the plan or
+the design, and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +54,8 @@ that went into the plan or the design, and the bench or run that covers it now.
      - serious
      - An sg13_hv NMOS cascode inside ``readout`` takes that voltage, and the buffer is turned off
        on the VDDR side.
-     - The device-voltage run in ``doc/device_voltages.rst``. Run at ff_hot on commit eb9c9fc: the largest lv voltage is 1.462 V, 0.14 V above VDD, and no lv device comes near the 2.0 V breakdown.
+     - Row ``lv_vmax`` on the co-simulated ``whole`` at every corner (``doc/device_voltages.rst``).
+       Met in the clean-clone ``.ci/run`` of commit 57ddd2d: 0.102 to 0.146 V over the five corners, the worst at ss_cold.
    * - R5
      - A 4 ns RRST left OUT 0.09 V low when RSEL closed, which pushed 6 to 11 mV onto the hold node
        through the follower's gate capacitance. RSEL high while OUT climbed after REN put the node
@@ -77,14 +80,18 @@ that went into the plan or the design, and the bench or run that covers it now.
    * - R7
      - A range-1 window without STOP ran to a CLR at 45 ns and discharged 0.54 V.
      - minor
-     - CLR comes at START + 22 ns in range 1 and START + 37 ns in range 2.
-     - ``settle`` reads an over-range channel; ``tests/test_schedule.py`` checks the CLR times.
+     - The sequencer raises CLR from a falling-edge flip-flop 22.5 ns (range 1) or 37.5 ns (range 2)
+       after the clock edge that launches START (S4). START follows that edge by 0.5 ns in the
+       benches, so a window without STOP lasts 22.0 or 37.0 ns, about 0.31 V of discharge.
+     - ``settle`` reads an over-range channel; ``seq`` checks the CLR edges in every case and
+       ``tests/test_schedule.py`` the CLR times of the row benches.
    * - R8
      - 1.2 pF at 14 mV/ns needs 16.8 uA, not 17.5 uA, and the saturation check left out the drop
        across the write switch.
      - minor
-     - Nodes total 2.0 pF with 4 uA units, and there is no series switch.
-     - ``linearity`` prints both slopes.
+     - There is no series switch. The design as built takes 2 uA units, 14 in range 1 and 8 in
+       range 2 (28 and 16 uA), and each hold node totals about 2.13 pF with its drawn wiring.
+     - ``linearity`` and ``whole`` print both slopes at OUT.
    * - R9
      - Each later read of a channel shrinks its stored discharge again, and the follower's overlap
        capacitance alone used the 3 % read-bus budget.
@@ -120,10 +127,9 @@ that went into the plan or the design, and the bench or run that covers it now.
      - RRST lasts 45 ns, the reset level is sampled 5 ns after RRST falls and RSEL rises 5 ns
        later, and the read slot is 110 ns. Removing the coupling between hold nodes in the drawn
        holdarray took the rest of the order effect (``doc/failures/read_order.rst``).
-     - ``spread`` reads every channel in both orders; row ``read_order`` (at most 0.1 mV).
-       Reset readings now agree within 0.012 mV, but ``read_order`` is 0.17 to 0.21 mV on
-       commit 9c10969 because a held node drifts by about 0.1 mV per microsecond at tt. Unmet
-       after three recorded attempts and listed in ``signoff/pending``.
+     - ``spread`` reads every channel in both orders; row ``read_order`` (at most 0.1 mV). It was
+       0.17 to 0.21 mV on commit 9c10969, and is met since G1 and G3 were mended
+       (``doc/failures/read_order.rst``). Clean-clone ``.ci/run`` of commit 57ddd2d: 0.034 to 0.047 mV over the ten samples.
    * - D2
      - A fresh machine whose python3 is the system one refuses ``pip install``, so both README
        commands stopped at the first step.
@@ -162,9 +168,9 @@ that went into the plan or the design, and the bench or run that covers it now.
        falls (S2), so the reset level is taken at the same point of the ramp in every read and
        adds a fixed pedestal of 14 to 18 mV to every reading. Flip-flop skew of 50 ps between the
        two moves it by about 0.15 mV (0.01 ns in range 1).
-     - ``whole`` in co-simulation samples OUT at the sequencer's own strobes, and ``spread``
-       keeps its readings within 0.012 mV of each other. Closed with the pedestal stated in the
-       datasheet.
+     - Superseded by G8 and H2: the reset level is now sampled while RRST still holds the bus, so
+       no ramp enters the reading, and row ``reset_settled`` holds OUT flat before every reset
+       strobe.
    * - S1
      - Only the release of RST_N set the slot counter, and nothing told it which clock edge
        launches START. At one of the ten phases of release it worked; at the others every START
@@ -180,8 +186,8 @@ that went into the plan or the design, and the bench or run that covers it now.
      - SAMPLE_RESET came 20 ns after RRST rose, while OUT still climbed after a full-scale read,
        and the strobes fell on the edges that open a switch.
      - serious
-     - RRST lasts 45 ns (D1), SAMPLE_RESET rises one edge after RRST falls and RSEL one edge later,
-       and SAMPLE_SIGNAL rises one edge before RSEL falls.
+     - SAMPLE_RESET rises 45 ns after RRST took the bus, one edge before RRST falls (H2), RSEL one
+       edge after RRST falls, and SAMPLE_SIGNAL one edge before RSEL falls.
      - ``seq`` case ``read_order`` (both read orders) and the strobe-clearance check in every case,
        ``spread`` (both orders) and ``settle``.
    * - S3
@@ -231,4 +237,168 @@ that went into the plan or the design, and the bench or run that covers it now.
      - minor
      - None yet, and no row fails: 0.6 mV is 0.05 ns in range 1 and reaches only the first
        readout after the supplies come up. Not traced further.
-     - ``whole`` waveforms (reset sample at each SAMPLE_RESET). Open.
+     - Closed by G1: with RRST high whenever no read slot runs, the bus never floats before the
+       first readout. Row ``channel_residual`` on ``whole`` covers it.
+   * - G1
+     - REN fell 5 ns after the last RSEL with RRST low, so the floating bus followed OUT to -0.30 to
+       -0.43 V through the follower's gate capacitance and stayed there through the writes; the next
+       REN rise kicked it 0.16 to 0.34 V above VDD and lifted every held node by about 2.4 mV. In
+       ``whole`` the channels of the first readout sat 0.16 ns from those of the second. F3 is this.
+     - serious
+     - RRST is high whenever no read slot runs, with reset value high, and REN moves only while
+       RRST holds the bus (``doc/failures/idle_read_bus.rst``). The co-simulation passes RRST
+       inverted so that the operating point starts with it high.
+     - Rows ``channel_residual`` (at most 0.05 ns) and ``lv_vmax`` on the co-simulated ``whole`` at
+       every corner, and the ``seq`` rules that RRST is high at every REN edge and whenever no read
+       slot runs. Clean-clone ``.ci/run`` of commit 57ddd2d: ``channel_residual`` 0.009 to 0.030 ns and ``lv_vmax`` 0.102 to 0.146 V over the five corners.
+   * - G2
+     - Every row bench but ``whole`` held REN high from t = 0, so no bench saw G1, and the
+       device-voltage run was neither co-simulated nor run by CI.
+     - serious
+     - Every bench starts idle (REN low, RRST high) and raises REN a 100 ns lead before its first
+       read, as the sequencer does. The device voltages come from the co-simulated ``whole`` run
+       itself (every node saved), and ``droop`` keeps a 5 us hold with the bus pulled low inside a
+       readout as its worst case.
+     - ``tests/test_schedule.py`` checks the idle state, the REN lead and RRST outside read slots for
+       every row bench. Row ``lv_vmax``. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.102 to 0.146 V.
+   * - G3
+     - Every channel read 0.09 to 0.13 mV more in the second pass of ``spread`` whatever its hold
+       time, and the PRE pair's middle node stepped to 1.48 V at tt and decayed into the hold node
+       over microseconds.
+     - serious
+     - A PMOS dummy (4u/0.5u, source and drain on the middle node) driven one gate after the pair
+       takes the pair's turn-off charge back (``doc/failures/read_order.rst``, attempt 4), drawn in
+       every slice of ``holdarray``. G1 was the other part of the pass-to-pass offset.
+     - Row ``read_order`` (``spread``, both read orders, ten mismatch samples at tt) and ``droop``
+       at ff_hot. Clean-clone ``.ci/run`` of commit 57ddd2d: ``read_order`` 0.034 to 0.047 mV, droop 5.43 mV at ff_hot.
+   * - G4
+     - RANGE loaded only at a slot edge that starts no write, so with RUN high after reset every slot
+       wrote and RANGE_SEL high through reset gave range 1.
+     - serious
+     - RANGE takes RANGE_SEL at the first edge -1 after reset, which starts no write, and writing
+       starts two slots later (H5).
+     - ``seq`` case ``range_reset`` and the checker's first-edge and first-write range rules; the
+       patch ``tests/faults/range_at_reset.patch`` fails ``seq`` (``tests/test_seq.py``).
+   * - G5
+     - A BX that never came raised nothing, the slot was written with no START and every later tag
+       was one off.
+     - serious
+     - A locked slot counter that finds no BX where one is due raises BX_ERROR, gives up that
+       slot's write and still counts the crossing.
+     - ``seq`` cases ``bx_drop_one``, ``bx_drop_two`` and ``random_drops``; the patch
+       ``tests/faults/no_missing_bx.patch`` fails ``seq``.
+   * - G6
+     - Writing could resume one slot late after every readout (a lost crossing each time) and the
+       bench still passed, because the checker skipped its write rule while BUSY was high.
+     - serious
+     - Writing and BUSY's fall come at the first edge -1 after REN falls when RUN is high; with RUN
+       low BUSY still falls there. The checker requires a write at every edge -1 that allows one.
+     - ``seq`` cases ``readout_resume`` and ``readout_run_low``; the patch
+       ``tests/faults/resume_late.patch`` fails ``seq``.
+   * - G7
+     - The first write 5 ns after the range leg switched took 3.4 to 26 mV too much.
+     - serious
+     - The sequencer writes no sooner than two slots after RANGE moves (H5). What is left is the
+       model's first-write excess (``doc/model.rst``).
+     - Row ``range_change`` (``rangestep``: the first write after each change against a settled
+       one at the hold node, at most 0.1 mV) at every corner; ``isrc``'s own row. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.001 to 0.039 mV over the five corners.
+   * - G8
+     - The reset level was sampled on a 2.3 to 2.9 mV/ns ramp after RRST fell, and the datasheet
+       called the result a pedestal with the wrong size.
+     - serious
+     - The reset level is sampled while RRST still holds the bus, one edge before it lets go (H2).
+       The datasheet gives the fitted intercept per range and corner as one quantity, the
+       intercept.
+     - Row ``reset_settled`` (OUT within 0.05 mV over the 2 ns before every reset strobe of the
+       co-simulated ``whole``) at every corner, and the ``seq`` rule that the reset strobe comes
+       with RRST high, 45 ns after it took the bus. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.00004 to 0.0015 mV.
+   * - G9
+     - Supply sensitivity in ns divided a reading at OUT by the hold-node slope.
+     - minor
+     - ``supply`` writes two intervals a range and divides by the slope at OUT that they give.
+     - ``supply`` at every corner, ``doc/supply.rst``; ``tests/test_post.py``.
+   * - G10
+     - "DRC clean" was claimed while signoff's DRC runs no antenna rules and density rules only on
+       cells marked dense.
+     - minor
+     - The README and datasheet say so beside the claim.
+     - Documents.
+   * - G11
+     - Stale or wrong statements: rows R7 and R8, the mirrored-column patch comment, a test whose
+       second assert was always true, "saturated" switches at the hot corners above 0.3 V of
+       discharge, the model's over-range window 0.5 ns long, the follower's noise counted once, a
+       model droop with the bus at VDD only, and the strobes said to be clear of switch edges.
+     - minor
+     - Each mended: R7 and R8 above, a new column-table fault with a true comment, the PRE-fall test
+       compares with the START it precedes, the datasheet says where the switch leaves saturation,
+       the model's CLR window is 22.0 and 37.0 ns, the follower's noise counts twice in power, the
+       model's leakage takes the worse of the bus at VDD and pulled low, and the strobes rise one
+       edge clear of every switch edge (their falling edges are not sampled).
+     - ``tests/test_model.py``, ``tests/test_schedule.py``, ``model`` bench.
+   * - G12
+     - Columns k and 15 - k put channel 0 outermost and channel 7 innermost, so a bowl-shaped
+       gradient ordered gain by channel.
+     - minor
+     - Pairs stay mirrored (common centroid) but take channels 0, 2, 4, 6, 7, 5, 3, 1 from the
+       outside in, so channels written one after another sit at opposite depths.
+     - ``holdarray`` LVS and its layout fault (a mistyped column table); hold-node capacitances
+       within 0.16 fF of each other in the extraction. Clean-clone ``.ci/run`` of commit 57ddd2d: 116.1 to 116.3 fF of wiring on each hold node inside ``holdarray``.
+   * - T6
+     - The plan gave RRST low after reset and 20 ns long.
+     - minor
+     - Reset value high, and the reset level is sampled 45 ns after RRST took the bus.
+     - ``seq`` reset-state rule and the reset test.
+   * - H1
+     - With the read path idle between readouts, REN low cut IBUF off and the step on its mirror
+       output in ``isrc`` disturbed the source: a write 6 ns after REN fell took 2.3 to 9.8 mV less
+       than a settled one.
+     - serious
+     - MN_IDLE, a copy of the hv cascode, carries IBUF to VDD while REN is low
+       (``doc/failures/ren_disturbs_source.rst``).
+     - Row ``channel_residual``. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.009 to 0.030 ns.
+   * - H2
+     - Sampled after the release, the reset level sat on the slow, bootstrapped settling of the
+       floating bus (0.06 to 0.12 mV over 2 ns at tt), and the dummy that cancels the release kick is
+       too sensitive to its length to fix it.
+     - serious
+     - The reset level is sampled one edge before RRST falls, where OUT is flat; this departs from
+       the plan's "after RRST's release" (``doc/failures/reset_sample.rst``).
+     - Row ``reset_settled``.
+   * - H3
+     - Drawn, ``rsff`` switched twice on every START and STOP at ss_cold (both outputs low for about
+       190 ps), because its set pulse was shorter than the latch loop once the estimated wire loads
+       were gone.
+     - serious
+     - Longer delay inverters (``doc/failures/rsff_set_pulse.rst``).
+     - Rows ``switch_overlap_min``, ``switch_overlap_max`` and ``switch_edges`` (``overlap``, the
+       switch gates at every change, every corner); ``rsff``'s own row. Clean-clone ``.ci/run`` of commit 57ddd2d: overlap 113 to 268 ps, edges at most 110 ps.
+   * - H4
+     - With the drawn ``holdarray`` the switch gates' edges were 215 to 362 ps and the overlap
+       reached 337 ps at ss_cold, against the plan's 150 and 300 ps: Q, QB, GD and the G lines ran
+       side by side and coupled by up to 31 fF.
+     - serious
+     - Shielded tracks at a wider pitch and a stronger NAND pull-up
+       (``doc/failures/switch_drive.rst``).
+     - The three ``overlap`` rows. Clean-clone ``.ci/run`` of commit 57ddd2d: overlap 113 to 268 ps, edges at most 110 ps.
+   * - H5
+     - One idle slot after a change of RANGE was not enough: at ff_hot the first write 55 ns after the
+       leg turned on read 0.10 mV more than a settled one.
+     - minor
+     - Two slots: the edge -1 that moves RANGE and the next one start no write. The plan asks for at
+       least one.
+     - Row ``range_change`` and the ``seq`` rule that no write starts at the edge -1 after a change.
+   * - H6
+     - The co-simulation was voided at tt by a 26 ps step back of ngspice's time after a rejected
+       step.
+     - minor
+     - The sequencer's Verilog precision is 100 ps (``doc/failures/cosim_time_step.rst``).
+     - ``whole`` at every corner.
+   * - H7
+     - With the drawn ``holdarray`` at the cold corners, a falling WSEL kicked each channel NAND's
+       stack node to -0.16 V (ss_cold) and -0.18 V (sf_cold_high) after Q had fallen, and left it
+       there until that channel's next write, so the top NMOS carried VDD plus 0.18 V (row
+       ``lv_vmax`` failed at three corners on commit 62041e7).
+     - serious
+     - A PMOS load of 1 by 0.6 um on each stack node, as in ``rsff``
+       (``doc/failures/holdarray_stack_node.rst``); the node stays above -0.07 V.
+     - Row ``lv_vmax``. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.102 to 0.146 V, the worst now at the pins' own inverters.

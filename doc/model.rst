@@ -112,7 +112,8 @@ Planted fault
 ``tests/faults/range_polarity.patch`` swaps the outputs of the two RANGE inverters in ``isrc``, in
 the schematic and in the layout alike (LVS of the patched ``isrc`` still matches). RANGE high then
 turns the range leg on, so range 1 runs on the 8 units that are always on and range 2 on all 14.
-The ``[[fault]]`` entry expects ``function_tt`` to fail.
+The ``[[fault]]`` entry, in ``signoff/isrc.toml``, expects ``range_ratio`` to fail: the hold-node
+step of range 1 over that of range 2 for the same 5 ns interval, which the slip turns from 14/8 to 8/14.
 
 We ran the ``whole`` bench at tt in two copies of the tree, one with the patch and one without,
 both using the ``whole`` bench and stimulus of commit 6f28686 (the converter driven by the bench,
@@ -132,9 +133,11 @@ figure at tt                                      without patch   with patch
 ================================================  ==============  ==============
 
 The model's range-2 slope moves with the transistors', because the source current in its block run
-moves too. That is why ``model_slope`` cannot catch this slip and ``function_tt`` is the row that
-does. With the sequencer co-simulated in ``whole``, signoff's own fault check caught it again
-(``.ci/run`` on a clean clone of commit c2bb91a, faults 3 of 3).
+moves too. That is why ``model_slope`` cannot catch this slip. ``function_tt`` catches it, as the
+table shows, and with the sequencer co-simulated in ``whole`` signoff's own fault check caught it
+there too (``.ci/run`` on a clean clone of commit c2bb91a, faults 3 of 3). The fault now runs on the
+shorter ``rangestep`` bench of ``signoff/isrc.toml``, whose ``range_ratio`` row (1.70 to 1.80) reads
+1.746 to 1.748 in the ``rangestep`` runs of the clean-clone ``.ci/run`` of commit 57ddd2d, at the five corners without the patch.
 
 Records
 -------

@@ -128,12 +128,12 @@ edge. The drawing shows the last read of a readout.
 ::
 
    period        0   2   4   6   8   10  12  14  16  18  20  22  24
-   REN       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__
-   RRST      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
-   SAMPLE_R  ______________________/‾\____________________________
-   RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
-   SAMPLE_S  ____________________________________________/‾\______
-   PRE k     ________________________________________________/‾‾‾‾
+   REN       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   RRST      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾‾‾‾
+   SAMPLE_R  ______________________/‾\_______________________________
+   RSEL k    __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+   SAMPLE_S  ____________________________________________/‾\_________
+   PRE k     ________________________________________________/‾‾‾‾‾‾‾
 
 .. list-table::
    :header-rows: 1

@@ -36,9 +36,18 @@ Attempts
    at 0.25 and 0.19 mV, and the slowest edge cost 6 % of the gain because the pair still
    conducted at START.
 
+4. Two causes were left, and both are gone. The floating read bus between readouts (review G1,
+   ``idle_read_bus.rst``) lifted every held node by about 2.4 mV at the REN rise of each readout, so
+   channels read in a later readout took a different offset. And the precharge pair's middle node,
+   kicked above VDD when the pair turns off, leaked into the hold node over microseconds. RRST now
+   holds the bus whenever no read slot runs, and a PMOS dummy of the pair's size (4u/0.5u, source
+   and drain on the middle node), driven one gate after the pair, takes the pair's turn-off charge
+   back (review G3). The dummy switches after the pair, where the attempt above had it switch
+   before. On the schematic ``order_mv`` came to 0.037 and 0.040 mV (``signoff sim ... spread
+   --schematic --samples 2``), and with every leaf extracted to 0.033 to 0.037 mV in all ten
+   samples (``signoff run signoff/ringstore.toml``, see the README for the run).
+
 Status
 ------
-The read order itself no longer matters, and the hold-time drift remains, so ``read_order``
-stands in ``signoff/pending`` with its best figure of 0.21 mV. Candidates for the next attempt
-are a dummy driven from a delayed copy of the pair's gate, a smaller PRE pair with a longer
-precharge, or a fixed time between each write and its read, which the sequencer could give.
+Met. ``read_order`` is held to 0.1 mV at tt under mismatch in every run of the configuration, and
+droop at ff_hot stays met with the dummy in place.

@@ -13,49 +13,63 @@ round-robin order and reads them back on request. The user's description of the 
 
 ## Results
 
-`.ci/run` on a clean clone of commit 478c94d, under `env -i PATH=/usr/local/bin:/usr/bin:/bin
-HOME= PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in
-29 minutes on 8 cores. `signoff/isrc.toml`, `signoff/steer.toml` and `signoff/holdarray.toml` end
-SIGNOFF PASS. `signoff/ringstore.toml` meets every row of the specification, and its verdict is
-SIGNOFF OPEN: the one row it misses is the project's own `read_order` (below), which stands in
-`signoff/pending` after three recorded attempts.
+`.ci/run` on a clean clone of commit 57ddd2d, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
+PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in 28
+minutes on 8 cores. The five block configurations (`signoff/isrc.toml`, `signoff/steer.toml`,
+`signoff/rsff.toml`, `signoff/holdarray.toml` and `signoff/readout.toml`) end SIGNOFF PASS.
+`signoff/ringstore.toml` meets every row, the specification's and the project's own, and ends
+SIGNOFF PASS too. `signoff/pending` holds only the specification's later work, the pedestal trim DAC
+and the sixteen-deep memory, which nothing judges yet. In a lone clone the lock check has no locked
+limits beside the project to compare with and says so (N/A).
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
 |---|---|---|---|---|---|---|---|
-| channels read back within 0.5 ns, sequencer co-simulated (`whole`) | 16 | 16 | 16 | 16 | 16 | 16 | extracted core |
-| range 1 deviation from line (`linearity`) | 0.25 ns | 0.018 | 0.012 | 0.003 | 0.003 | 0.027 | extracted core |
-| range 2 deviation from line (`linearity`) | 0.35 ns | 0.061 | 0.053 | 0.016 | 0.055 | 0.056 | extracted core |
-| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.22 to 0.59 | | | | | extracted core |
-| droop in 5 us at 125 C (`droop`) | 10 mV | 2.42 | 0.88 | 8.26 | 1.68 | 3.82 | extracted core |
-| crosstalk on a held node (`xtalk`) | 2 mV | 0.061 | 0.042 | 0.565 | 0.171 | 0.040 | extracted core |
-| read settling to 1 mV (`settle`) | 50 ns | 13.8 | 15.2 | 13.0 | 25.6 | 9.4 | extracted core |
-| power, range 1, every 50 ns (`power`) | 0.7 mW | 0.553 | | | | | extracted core |
-| timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.045 | 0.044 | 0.047 | 0.051 | 0.040 | extracted core |
-| model slope against the transistors (`model`) | 1 % | 0.22 | 0.20 | 0.02 | 0.35 | 0.15 | model and extracted core |
-| sequencer bench failures (`seq`) | 0 | 0 | | | | | RTL in Icarus |
-| unknown outputs after reset (`seq`) | 0 | 0 | | | | | RTL in Icarus |
-| route violations (`flow`) | 0 | 0 | | | | | routed sequencer |
-| setup slack, worse of slow and fast (`flow`) | 0 ns | 0.408 | | | | | routed sequencer |
-| hold slack, worse of slow and fast (`flow`) | 0 ns | 0.074 | | | | | routed sequencer |
-| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.17 to 0.21, unmet | | | | | extracted core |
+| channels read back within 0.5 ns, sequencer co-simulated (`whole`) | 16 | 16 | 16 | 16 | 16 | 16 | extracted leaves |
+| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.012 | 0.001 | 0.007 | 0.002 | extracted leaves |
+| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.002 | 0.014 | 0.004 | 0.001 | extracted leaves |
+| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.29 to 0.43 |  |  |  |  | extracted leaves |
+| droop in 5 us at 125 C (`droop`) | 10 mV | 1.28 | 0.33 | 5.43 | 0.68 | 2.47 | extracted leaves |
+| crosstalk on a held node (`xtalk`) | 2 mV | 0.025 | 0.021 | 0.079 | 0.004 | 0.021 | extracted leaves |
+| read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.7 | 10.2 | 19.2 | 8.2 | extracted leaves |
+| power, range 1, every 50 ns (`power`) | 0.7 mW | 0.551 |  |  |  |  | extracted leaves |
+| timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.060 | 0.057 | 0.062 | 0.068 | 0.053 | extracted leaves |
+| model slope against the transistors (`model`) | 1 % | 0.06 | 0.07 | 0.05 | 0.15 | 0.03 | model and extracted leaves |
+| sequencer bench failures (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
+| unknown outputs after reset (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
+| route violations (`flow`) | 0 | 0 |  |  |  |  | routed sequencer |
+| setup slack, worse of slow and fast (`flow`) | 0 ns min | 0.436 |  |  |  |  | routed sequencer |
+| hold slack, worse of slow and fast (`flow`) | 0 ns min | 0.072 |  |  |  |  | routed sequencer |
+| *the project's own rows* | | | | | | | |
+| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.034 to 0.047 |  |  |  |  | extracted leaves |
+| channel residual from its range line (`whole`) | 0.05 ns | 0.010 | 0.018 | 0.030 | 0.012 | 0.009 | extracted leaves |
+| OUT movement before a reset strobe (`whole`) | 0.05 mV | 0.0001 | 0.0001 | 0.0011 | 0.0015 | 0.0000 | extracted leaves |
+| first write after a range change (`rangestep`) | 0.1 mV | 0.001 | 0.039 | 0.002 | 0.019 | 0.001 | extracted leaves |
+| lv device voltage less VDD (`whole`) | 0.15 V | 0.121 | 0.146 | 0.111 | 0.102 | 0.141 | extracted leaves |
+| switch gates both high at a change, shortest (`overlap`) | 50 ps min | 149 | 233 | 113 | 179 | 122 | extracted leaves |
+| switch gates both high at a change, longest (`overlap`) | 300 ps | 171 | 268 | 128 | 213 | 142 | extracted leaves |
+| slowest switch-gate edge (`overlap`) | 150 ps | 78 | 110 | 62 | 108 | 58 | extracted leaves |
 
-"Extracted core" means that `isrc`, `steer` and `holdarray` are simulated from their extracted
-layouts (capacitance only), while `rsff`, `readout` and the top level joining the blocks are
-schematics with estimated wire loads. signoff therefore labels these rows "met on the schematic".
-Droop runs at 125 C at every process corner, and the power, spread and read-order rows run at tt as
-the specification names. The range 1 row also meets its 0.1 ns stretch limit at every corner. The
-three planted faults of the configuration (crossed read selects in `readout`, swapped range
-inverters in `isrc`, and a write pointer that wraps at seven in the sequencer) and the layout fault
-of `signoff/holdarray.toml` are each caught by their rows.
+Every row simulates all five leaves from their extracted layouts (capacitance only). Only the top
+level joining them is still the hand-written netlist with estimated wire loads between blocks, and
+the benches' kit buffers are simulated from their SPICE netlist, so signoff labels the rows "met on
+the schematic". Droop runs at 125 C at every process corner, and the power, spread and read-order
+rows run at tt as the specification names. The range 1 row also meets its 0.1 ns stretch limit at
+every corner. The rows below the specification's are the project's own: the channel residual, reset
+settling, range change and device-voltage rows hold the read path and the sequencer's mode changes,
+and the three switch rows hold the flip-flop's overlap and edges at the switch gates. The planted
+faults of the configurations are each caught by their rows (a write pointer that wraps at seven, in
+`signoff/ringstore.toml`; swapped range inverters in `signoff/isrc.toml`; crossed read selects in
+`signoff/readout.toml`; a mistyped column table in `signoff/holdarray.toml`).
 
-The read-order row is the project's own (`read_order` in `signoff/ringstore.toml`). A held node
-drifts up by about 0.1 mV per microsecond at tt, so a channel read later reads slightly less, and
-the row stays open with the three attempts recorded in `doc/failures/read_order.rst`.
+The device-voltage row has 4 mV to spare at ss_cold. The worst lv devices at every corner are now
+the input inverters of RRST, REN, RSEL and CLR, whose gates are the pins: the bench's kit buffers
+drive them up to 0.146 V past a rail. Inside the IP the worst are the RRST buffer's output in
+`readout` (0.105 V past a rail at sf_cold_high) and a latch stack node of `rsff` (0.085 V below VSS
+at ff_hot) (`doc/device_voltages.rst`, `doc/failures/holdarray_stack_node.rst`).
 
 VDD must be a quiet analog supply. The hold nodes are precharged to VDD and the read bus is reset
 to VDD microseconds later, so a change of VDD between a write and its read goes straight into the
-reading: 0.93 to 0.99 mV per mV, or 0.07 ns per mV in range 1 and 0.12 ns per mV in range 2
-(`doc/supply.rst`).
+reading: 0.95 to 0.98 mV per mV, or 0.065 to 0.082 ns per mV in range 1 and 0.114 to 0.144 ns per mV in range 2 over the five corners (the `supply` bench, run by `signoff sim` on commit 57ddd2d) (`doc/supply.rst`).
 
 No stability or start-up row applies. The design has no feedback amplifier, and every bias comes
 from the external IREF through mirrors, so no block is self-biased.
@@ -90,81 +104,100 @@ from the external IREF through mirrors, so no block is self-biased.
 
 The core runs on VDD (1.08 to 1.32 V) with sg13_lv devices. The follower and its bias run on VDDR
 (3.0 to 3.6 V) with sg13_hv devices. The current source is built from 2 uA units, 14 of them
-(28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.1 and 7.5 mV/ns at OUT
-(`linearity` and `whole`, extracted core, the clean-clone run of 478c94d above), 5 % under the design's 14.0 and 8.0 mV/ns at the hold node times a read gain of 0.98, because the
-drawn hold wiring adds about 0.13 pF to each 2.0 pF node. The kit's capacitor corners move both
-slopes by about 10 %.
+(28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.04 and 7.46 mV/ns at OUT (`whole`,
+every leaf extracted, the clean-clone run above), 7 % under the design's 14.0 and 8.0 mV/ns at
+the hold node times a read gain of 0.98, because the drawn hold wiring adds about 0.13 pF to each
+2.0 pF node. The kit's capacitor corners move both slopes by about 10 %. Above about 0.3 V of
+discharge, which only a window without STOP reaches, the measure switch leaves saturation at the
+hot corners, and the model's compression figure (`doc/model_records.rst`) gives the current it
+loses there.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
-The first point of each range (5 ns, the first write after the range is set) reads 0.2 to 0.5 mV
-high and sets the range-2 figure, while the other points lie within 15 ps of the line. The cause
-has not been traced.
+The reset level is sampled while RRST still holds the read bus, 45 ns into each read slot, and the
+line through each range's readings crosses zero interval at -5.79 mV in range 1 and -5.86 mV in range 2 at tt, and -3.89 to -7.44 mV over the five corners (the intercept, from
+`whole`).
 
 The sequencer (`rtl/sequencer.sv`, `doc/sequencer.rst`) writes one channel every 50 ns slot. A BX
-strobe marks the clock edge that launches START and sets the slot counter, CLR closes a window
-without STOP at START + 22.5 ns (range 1) or + 37.5 ns (range 2), and a read request stops writing
-and reads the finished results from oldest to newest, each with its channel, BX number and range.
-The `whole` bench runs it in Icarus through ngspice's d_cosim, with the clock, BX, START and STOP
-from the bench, so the function row covers the logic at every corner. Its own bench (`seq`) replays
-random and directed sequences through an event model of the core built on the numpy model, and an
-Icarus test checks that no output is unknown after reset. The kit's stock OpenROAD flow places and
-routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flow`): 1,661 cells with 191 flip-flops on a
-240 x 240 um die (`flow` bench in the same run).
+strobe marks the clock edge that launches START and sets the slot counter, and a missing or
+misplaced BX raises BX_ERROR and gives up its slot. CLR closes a window without STOP at
+START + 22.5 ns (range 1) or + 37.5 ns (range 2). RANGE moves only while writing is stopped, and the
+sequencer writes again two slots later. A read request stops writing and reads the finished
+results from oldest to newest, each with its channel, BX number and range, and writing resumes at
+the first slot edge after REN falls. Between readouts REN is low and RRST holds the read bus at
+VDD. The `whole` bench runs the sequencer in Icarus through ngspice's d_cosim, with the clock, BX,
+START and STOP from the bench, so the function row covers the logic at every corner, and every
+other bench drives the control lines as the sequencer does, idle states included. Its own bench
+(`seq`) replays random and directed sequences through an event model of the core built on the
+numpy model, and an Icarus test checks that no output is unknown after reset. The kit's stock
+OpenROAD flow places and routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flow`).
 
 ![OUT over the whole bench at tt](doc/whole_out_tt.png)
 
 Both figures are generated by `make plots` (`ringstore/plots.py`) from the `linearity` and `whole`
-runs at tt that `make signoff` leaves, here from the clean-clone run of commit 478c94d with the core
-extracted.
+runs at tt that `make signoff` leaves, here from the clean-clone run above.
 
 The numpy model (`ringstore/model.py`, `doc/model.rst`) builds the transfer from block runs at each
 corner (source current against hold voltage, hold capacitance, switching offset, read gain,
-leakage and .noise) and is compared with a short run of the whole chain on the extracted core.
+leakage, the first write after a range change and .noise) and is compared with a short run of the
+whole chain with every leaf extracted.
 `make model-records` writes its transfer in 0.1 ns steps and the DNL at every corner to
 `doc/model_records.rst`.
 
 ## Layout
 
-`layout/isrc.py`, `layout/steer.py` and `layout/holdarray.py` draw the three blocks of the core
-from the kit's PCells, and `make layout` writes them to `build/gds/`. Each block has a
-configuration of its own (`signoff/BLOCK.toml`, kind analog) that runs DRC, LVS and extraction and
-holds one row on that block at tt, ss_cold and ff_hot, with the other blocks as schematics. All
-three pass (`signoff run signoff/BLOCK.toml` on commit 9c10969).
+`layout/isrc.py`, `layout/steer.py`, `layout/rsff.py`, `layout/holdarray.py` and
+`layout/readout.py` draw the five leaf cells from the kit's PCells, and `make layout` writes them to
+`build/gds/`. Each block has a configuration of its own (`signoff/BLOCK.toml`, kind analog) that
+runs DRC, LVS and extraction and holds the rows that block moves most at tt, ss_cold and ff_hot,
+with the other blocks as schematics: `isrc` the range change and the ratio of the two ranges,
+`readout` the read settling and the read select, the others one row each. Three of them carry a
+planted fault (the table of faults below). All five pass in the clean-clone run above. signoff's DRC runs the
+kit's KLayout deck without its antenna rules, and its density rules only on cells marked dense,
+which none of these is, so "DRC clean" here means clean in everything else.
 
-| block | size (um) | area (um2) | devices | matching | own row, worst of three corners |
-|---|---|---|---|---|---|
-| `isrc` | 90.2 x 26.5 | 2393 | 60 | 25 source units and their cascodes in one common-centroid row, dummies at the ends | range 2 deviation 0.066 ns (0.35 ns) |
-| `steer` | 23.1 x 10.6 | 244 | 9 | nine identical switches in one row, dump in the middle, dummies at the ends, node A star-wired with equal 7.8 um branches | crosstalk 0.60 mV (2 mV) |
-| `holdarray` | 415.8 x 143.0 | 59436 | 146 MOS, 32 cap_cmim | 32 units in two rows of 16, columns k and 15 - k per channel, a ring of 40 dummy units, one slice per column | crosstalk 0.59 mV (2 mV) |
+| block | area (um2) | extracted wiring (fF) | rows at tt, ss_cold, ff_hot | fault |
+|---|---|---|---|---|
+| `isrc` | 2,393 | 171 | `range_change` 0.011, 0.010, 0.002 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
+| `steer` | 244 | 21 | `hold_crosstalk` 0.028, 0.023, 0.081 mV |  |
+| `rsff` | 718 | 67 | `switch_overlap_min` 162, 262, 123 ps |  |
+| `holdarray` | 69,685 | 3276 | `hold_crosstalk` 0.000, 0.000, 0.108 mV | `mirrored_column.patch`, caught by LVS |
+| `readout` | 748 | 80 | `read_settling` 13.3, 15.1, 9.8 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
 
-The core's blocks add up to 62,073 um2. The hold nodes carry 116.11 to 116.27 fF of extracted
-wiring inside `holdarray` (0.15 fF apart) and 1.62 to 1.66 fF inside `steer`, summed over every
-extracted capacitor on each net by `python -m ringstore.netcap` in the netlists that
-`signoff extract signoff/BLOCK.toml BLOCK` writes for commit 9c10969. No hold node is coupled to
-another, because the hold buses run on Metal2 under a VSS plane on Metal3
-(`doc/failures/holdarray_hold_taps.rst`). Node A carries 27.6 fF in `isrc` and 10.6 fF in `steer`.
+The areas, wiring and rows are from the clean-clone run of commit 57ddd2d above.
 
-![The drawn core: isrc, steer and holdarray](doc/layout_core.png)
+The five leaves add up to 73,788 um2, not counting the wiring between them. The hold nodes carry
+116.1 to 116.3 fF of extracted wiring inside `holdarray`, 0.16 fF apart, summed over every extracted
+capacitor on each net by `python -m ringstore.netcap`; no hold node is coupled to another
+(`doc/failures/holdarray_hold_taps.rst`), and inside `readout` each carries 0.40 fF with no coupling
+to another hold node or to a control line.
+
+![The five drawn leaves](doc/layout_core.png)
 
 The picture is made by `make picture` (`layout/picture.py`, which needs a python with the klayout
-module) from the GDS of commit 9c10969. The blocks are drawn apart, and the top level joining
-them is still the SPICE netlist with estimated wire loads between blocks.
+module). The blocks are drawn apart, and the top level joining them is still the SPICE netlist
+with estimated wire loads between blocks.
 
 The crossings of the specification's ranges (slow and cold at high supply, fast and hot at low
 supply, and the passives against the transistors) are run by `make crossings` outside CI and
-recorded in `doc/crossings.rst`. They were run before the sequencer joined the `whole` bench.
+recorded in `doc/crossings.rst`. They were run before the sequencer joined the `whole` bench and
+have not been run again since.
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project before it runs the row named.
+Each fault is a patch that a test applies to a copy of the project. signoff applies the first four
+and runs the check named, and `tests/test_seq.py` applies the last three to a copy of the RTL and
+runs the `seq` cases that catch them.
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/crossed_rsel.patch` | two read-select inputs crossed in `readout` | `function_tt` (`whole`) |
-| `tests/faults/range_polarity.patch` | the range inverters of `isrc` swapped, in the schematic and the layout, so range 1 runs on 8 units and range 2 on 14; the model's range-2 slope moves with the transistors' (`doc/model.rst`) | `function_tt` (`whole`) |
+| `tests/faults/crossed_rsel.patch` | two read-select inputs crossed in `readout`, in the schematic and the layout | `read_select` (`settle`, `signoff/readout.toml`) |
+| `tests/faults/range_polarity.patch` | the range inverters of `isrc` swapped, in the schematic and the layout, so range 1 runs on 8 units and range 2 on 14; the model's range-2 slope moves with the transistors' (`doc/model.rst`) | `range_ratio` (`rangestep`, `signoff/isrc.toml`) |
 | `tests/faults/pointer_wraps_at_seven.patch` | the sequencer's write pointer wraps after channel 6 | `sequencer_bench` (`seq`) |
-| `tests/faults/mirrored_column.patch` | the mirrored half of the capacitor array numbered one column off | LVS of `signoff/holdarray.toml` |
+| `tests/faults/mirrored_column.patch` | one channel number typed twice in the hold array's column table, so one channel gets three columns and another one | LVS of `signoff/holdarray.toml` |
+| `tests/faults/range_at_reset.patch` | the sequencer writes at the first slot edge after reset, where it should take RANGE | `seq` case `range_reset` |
+| `tests/faults/no_missing_bx.patch` | a BX that never comes is not flagged | `seq` cases `bx_drop_one`, `bx_drop_two` |
+| `tests/faults/resume_late.patch` | writing resumes one slot late after a readout | `seq` cases `readout_resume`, `readout_run_low` |
 
 ## Getting started
 
@@ -194,7 +227,7 @@ each configuration took.
 | path | contents |
 |---|---|
 | `xschem/` | the five leaf cells |
-| `layout/` | the KLayout scripts of `isrc`, `steer` and `holdarray`, and the layout picture |
+| `layout/` | the KLayout scripts of the five leaf cells, and the layout picture |
 | `spice/ringstore.spice` | the top level, with estimated wire loads on the nets between blocks |
 | `rtl/sequencer.sv` | the write-pointer and readout sequencer |
 | `benches/` | ngspice testbenches, one for each row of the specification, the supply-sensitivity and leakage runs, and the shared fixture; `benches/cosim/` joins the sequencer to `whole`, `benches/model/` holds the model's block runs, `benches/seq/` the sequencer's Icarus benches |
