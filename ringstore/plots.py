@@ -49,7 +49,7 @@ def transfer(output):
     bottom.set_xlabel("START to STOP (ns)")
     bottom.set_ylabel("deviation (ps)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Transfer at tt, core extracted (linearity bench)")
+    figure.suptitle("Transfer at tt, every leaf extracted (linearity bench)")
     figure.tight_layout()
     figure.savefig(output / "transfer_tt.png", dpi=90, metadata=STAMP)
 

@@ -104,7 +104,7 @@ def write_rst(records, path, source):
     lines += [table(["corner", "hold node (pF)", "gain spread (%)", "read gain", "pedestal (mV)",
                      "droop at 125 C (mV)"], rows), ""]
     lines += ["The model bench also compares the model with a short transistor run of the whole chain at "
-              "the same corner (core extracted), both fitted over the same three intervals per range. "
+              "the same corner (every leaf extracted), both fitted over the same three intervals per range. "
               "The last column is the worse range.", ""]
     rows = []
     for record in good:
