@@ -488,9 +488,11 @@ Transfer and DNL
 
 The model gives the transfer in 0.1 ns steps over both ranges. At tt the slopes are 13.05 mV/ns
 (range 1) and 7.46 mV/ns (range 2) at OUT, the largest deviation from the line is 1.4 ps and
-3.9 ps, and the DNL is under 0.001 LSB of 0.1 ns. The switching offset (the intercept in time) is
-37 ps and 115 ps. These are the model's figures from ``make model-records`` on commit 478c94d, and
-the records of every corner are in ``doc/model_records.rst``.
+3.9 ps, and the DNL is under 0.001 LSB of 0.1 ns. The model's switching offset, the time by which
+the switch pair shortens the window, is -19 ps and -17 ps; the measured intercept above holds the
+pedestal and the read offset besides. These are the model's figures from ``make model-records`` on
+commit b79cecf (the circuits of 57ddd2d), and the records of every corner are in
+``doc/model_records.rst``.
 
 .. image:: model_transfer.png
 
