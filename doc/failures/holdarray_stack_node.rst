@@ -29,8 +29,9 @@ Near VSS it is inverted, so its whole gate capacitance holds the node. The dump 
 select input is tied high, so its stack node never floats. The slices keep their 22.6 um pitch and
 the block its size.
 
-Lowest stack node over the ``whole`` run, and ``lv_over_vdd_v``, before and after
-(``signoff sim signoff/ringstore.toml whole``, every leaf extracted):
+Lowest stack node over the ``whole`` run, and ``lv_over_vdd_v``, before (commit 62041e7)
+and after (commit 57ddd2d), from ``signoff sim signoff/ringstore.toml whole`` with every leaf
+extracted:
 
 ============== ================== ================= ============= ============
 Corner         Stack node before  Stack node after  lv before (V) lv after (V)
@@ -45,5 +46,11 @@ fs_hot_low                                          0.120         0.102
 After the fix the worst lv devices at every corner are the input inverters of the RRST, REN, RSEL
 and CLR pins, whose gates are the pins themselves: the bench fixture's kit buffers drive them up to
 0.146 V past a rail at ss_cold. That is inside the limit by 4 mV, and it is the fixture's edge, not
-a node of the IP. The overlap rows moved by under 4 ps (``switch_overlap_min`` 112.7 ps,
+a node of the IP. The overlap rows moved by under 4 ps (``signoff sim ... overlap`` at the five
+corners on the circuits of commit 57ddd2d: ``switch_overlap_min`` 112.7 ps,
 ``switch_overlap_max`` 267.8 ps, ``switch_edges`` 110.4 ps at their worst corners).
+
+Source and drain of each load share the VDD net, so Magic gives one of the eight (``sel7``'s, in the
+extraction of the clean-clone run of commit 57ddd2d) the whole VDD diffusion as its source junction,
+as = 449 um2 (``doc/failures/readout_layout.rst``). That junction lies between VDD and the n-well,
+which is VDD too, at zero bias, so it loads no signal node and leaks nothing.
