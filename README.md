@@ -20,7 +20,12 @@ minutes on 8 cores. The five block configurations (`signoff/isrc.toml`, `signoff
 `signoff/ringstore.toml` meets every row, the specification's and the project's own, and ends
 SIGNOFF PASS too. `signoff/pending` holds only the specification's later work, the pedestal trim DAC
 and the sixteen-deep memory, which nothing judges yet. In a lone clone the lock check has no locked
-limits beside the project to compare with and says so (N/A).
+limits beside the project to compare with and says so (N/A). A second clean-clone run, of commit
+11f955a (the same circuits, benches and configurations, with documents changed), passed the same way
+with the same figures in the table below but took 39 minutes on the same machine: each `whole` and
+`linearity` run took 20 to 65 % longer per corner with no other job of the project running, so this
+machine's speed varies by that much from run to run, and the 30-minute aim is met only on the faster
+runs.
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
 |---|---|---|---|---|---|---|---|
