@@ -4,9 +4,9 @@ Sequencer
 The sequencer (``rtl/sequencer.sv``) drives every control line of the converter from a 200 MHz
 clock locked to the bunch crossing. A slot of ten clock periods writes one channel, and the channels
 are written in round-robin order. On request, writing stops and a readout reads the finished
-results from oldest to newest. It is synthesisable SystemVerilog for sg13g2_stdcell on the core
-supply. Every control line changes on a rising clock edge, except CLR, which comes from a
-falling-edge flip-flop.
+results from oldest to newest. The sequencer also holds each channel's pedestal trim code. It is
+synthesisable SystemVerilog for sg13g2_stdcell on the core supply. Every control line changes on a
+rising clock edge, except CLR, which comes from a falling-edge flip-flop.
 
 Ports
 -----
@@ -35,6 +35,12 @@ Ports
    * - READ_REQ
      - in
      - a level: finish the slot, stop writing, read every finished result, resume
+   * - TRIM_RST_N
+     - in
+     - asynchronous reset of the trim registers, active low (the chip's power-on reset)
+   * - TRIM_LOAD, TRIM_DATA
+     - in
+     - serial load of the trim codes, one bit at each rising edge that samples TRIM_LOAD high
    * - RANGE, CLR
      - out
      - range leg and window clear of the converter
@@ -56,6 +62,12 @@ Ports
    * - BX_ERROR
      - out
      - one period high after a BX at a wrong phase, or after an edge where a BX was due and none came
+   * - TRIM0[4:0] to TRIM7[4:0]
+     - out
+     - the trim code of each channel, changed only while its PRE is high
+   * - TRIM_OUT
+     - out
+     - the last bit of the trim chain, which returns the previous load during a load
 
 Write slot
 ----------
@@ -206,6 +218,42 @@ is therefore already in range 2. Later changes need an edge -1 without a write, 
 no request RANGE_SEL is passed on at the next readout or RUN-low slot, and the sequencer then waits
 one more slot whatever RUN does.
 
+Pedestal trim
+-------------
+
+The trim codes of the eight DAC banks sit in eight 5-bit registers, driven out on TRIM0 to TRIM7.
+They are loaded through a 40-bit chain on CLK. At every rising edge that samples TRIM_LOAD high, the
+chain shifts up by one place and takes TRIM_DATA at its bottom, and its top bit is TRIM_OUT. A load
+therefore lasts 40 edges and sends the word {TRIM7, TRIM6, ..., TRIM0} MSB first, so bit 4 of
+channel 7 goes first and bit 0 of channel 0 last. For example, the codes 1, 2, 4, 8, 16, 31, 0 and
+21 on channels 0 to 7 are sent as the following bits, channel 7 on the left.
+
+::
+
+   10101 00000 11111 10000 01000 00100 00010 00001
+
+``ringstore.seqcheck.trim_stream`` gives these bits for a list of eight codes. The old contents of
+the chain leave on TRIM_OUT in the order in which they were loaded, so a load reads back the one
+before it. TRIM_OUT always shows the bit that the next load edge shifts out.
+
+Shifting never moves a code. The edge that samples TRIM_LOAD low after it was high ends the load
+and marks every channel pending. Channel k takes its five bits from the chain at the first later
+edge where it is pending, TRIM_LOAD is low, and PRE_k is high both before and after the edge, and
+that clears its pending flag. PRE_k after the edge is known in the same cycle, because only a write
+starting on channel k lowers it. A code therefore never lands on the edge where PRE_k falls, and a
+channel that holds a result keeps its code until the result has been read or given up, whether
+writing runs or not. In continuous writing, channel k+1 takes its code during the slot of channel k,
+so a load reaches every channel within eight slots of its end. With writing stopped and nothing
+held, every PRE is high and all channels take their codes one edge after the load ends. A channel
+still pending when the next load starts waits for that load and takes its code instead, so no
+channel ever sees a half-shifted code.
+
+TRIM_RST_N, the chip's power-on reset, clears the chain, the codes and the pending flags at once.
+Code 0 is the reset value, and it moves no plate. RST_N leaves the trim registers alone, so a short
+reset keeps the codes and a load under way goes on shifting through it. Every PRE is high during
+RST_N, so a pending channel takes its code then. While TRIM_LOAD is low each trim flip-flop holds its
+reset value after TRIM_RST_N, so the release needs no synchroniser if no load runs at that time.
+
 Reset and BX
 ------------
 
@@ -255,8 +303,17 @@ two that follow reset or a change of RANGE, and BUSY must fall at the first edge
 falls, with a write there if RUN is high. RANGE may change only at an edge -1 that starts no write,
 outside a readout, and the edge -1 after a change starts no write either. RANGE must take
 RANGE_SEL at the first edge -1 after reset, which starts no write, and the first write after reset must have the range that RANGE_SEL selected at reset release
-if it held still until then. Each case prints its failures, and the bench prints their sum as
-``failures``.
+if it held still until then.
+
+For the trim port the replay shifts its own copy of the chain from the inputs. A code may change
+only at an edge where its PRE is high before and after and TRIM_LOAD is low, and the new code must
+be that channel's code of the newest completed load. After a load ends, each channel must hold its
+new code by its first precharge that spans an edge with TRIM_LOAD low, unless another load or
+TRIM_RST_N comes first. TRIM_OUT must follow the top of the chain, so a load gives back the one
+before it. TRIM_RST_N must clear every code and TRIM_OUT, and no code may move when RST_N is
+asserted or released. In every case TRIM_DATA carries random bits whenever no load runs.
+
+Each case prints its failures, and the bench prints their sum as ``failures``.
 
 .. list-table::
    :header-rows: 1
@@ -313,14 +370,36 @@ if it held still until then. Each case prints its failures, and the bench prints
    * - random_drops
      - as the random cases, with single and double dropped BX, from seed 4
      - G5
+   * - trim_writing
+     - trim loads while every slot writes, the first ending one edge before an edge -1, where the
+       channel about to be written is pending with its PRE still high
+     - T1, T7, T8
+   * - trim_readout
+     - trim loads that end during readouts, with RUN high and with RUN low
+     - T1, T8
+   * - trim_readback
+     - loads read back through TRIM_OUT, two of them one edge apart
+     - T8
+   * - trim_short_reset
+     - RST_N pulses just after a load with every channel pending, after the codes are in place, and
+       during a load
+     - T9
+   * - trim_reset
+     - TRIM_RST_N while writing with codes in place, during a load, and together with RST_N, each
+       followed by a load
+     - T9
+   * - random_trim
+     - as the random cases, with loads of random codes and TRIM_RST_N pulses, from seed 5
+     - T1, T8
 
-The reset test (``benches/seq/reset_tb.sv``) asserts RST_N from an initial block at t = 0, checks
-every output with ``$isunknown`` after each clock edge while reset is asserted and for 800 periods
-of writing and readout after its release, and prints ``reset_unknowns``. It ends with ``$fatal`` if
-any output was unknown.
+The reset test (``benches/seq/reset_tb.sv``) asserts RST_N and TRIM_RST_N from an initial block at
+t = 0 and releases TRIM_RST_N at 31 ns and RST_N at 51 ns. It checks every output with
+``$isunknown`` after each clock edge while reset is asserted and for 800 periods of writing, readout
+and trim loads after the release, and prints ``reset_unknowns``. It ends with ``$fatal`` if any
+output was unknown.
 
-Four planted faults in ``tests/faults/`` make the bench fail, and ``tests/test_seq.py`` applies the
-last three to a copy of the RTL and runs the cases that catch them.
+Five planted faults in ``tests/faults/`` make the bench fail, and ``tests/test_seq.py`` applies the
+last four to a copy of the RTL and runs the cases that catch them.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +424,7 @@ last three to a copy of the RTL and runs the cases that catch them.
      - writing resumes one slot after BUSY falls after a readout, losing a crossing each time
      - resume rule, readout_resume, readout_run_low, resume_request, range, bx_wrap, bx_drop_one and
        the random cases
+   * - ``trim_to_held_channel.patch``
+     - the trim transfer ignores PRE, so every channel takes a new code at the first edge after a load
+       ends, including channels that hold a result
+     - code-change rule, trim_writing, trim_readout, trim_readback, trim_reset and random_trim

@@ -30,13 +30,18 @@ class BenchError(Exception):
 
 
 class Builder:
-    """Inputs edge by edge, with BX every ten periods once the stream is started."""
+    """Inputs edge by edge, with BX every ten periods once the stream is started. TRIM_RST_N is
+    asserted in the first line only, as the power-on reset, and TRIM_DATA carries noise whenever no
+    load is under way."""
 
     def __init__(self, seed, intervals=None):
         self.rng = random.Random(seed)
-        self.rows = [(0, 0, 0, 0, 0)]
+        self.trim_rng = random.Random(1000 + seed)
+        self.rows = [(0,) * len(seqcheck.INPUTS)]
         self.intervals = {}
         self.rst_n, self.run, self.range_sel, self.read_req = 0, 1, 0, 0
+        self.trim_rst_n = 1
+        self.trim_bits = []
         self.next_bx = None
         self.extra_bx = False
         self.dropped = 0
@@ -76,7 +81,13 @@ class Builder:
                 bx, self.extra_bx = 1, False
             if bx:
                 self.intervals[edge] = self.pick()
-            self.rows.append((self.rst_n, bx, self.run, self.range_sel, self.read_req))
+            load, data = 0, self.trim_rng.randrange(2)
+            if self.trim_bits:
+                bit = self.trim_bits.pop(0)
+                if bit is not None:
+                    load, data = 1, bit
+            self.rows.append((self.rst_n, bx, self.run, self.range_sel, self.read_req, self.trim_rst_n,
+                              load, data))
 
     def start_bx(self, delay=0):
         self.next_bx = self.edge + delay
@@ -97,6 +108,20 @@ class Builder:
         self.rst_n = 0
         self.step(periods)
         self.rst_n = 1
+
+    def load(self, codes):
+        """Queue a trim load of eight codes, followed by one edge with TRIM_LOAD low."""
+        self.trim_bits += seqcheck.trim_stream(codes) + [None]
+
+    def loading(self):
+        return bool(self.trim_bits)
+
+    def trim_reset(self, periods):
+        """TRIM_RST_N pulse. A load under way is given up, as the chip's controller would."""
+        self.trim_bits = []
+        self.trim_rst_n = 0
+        self.step(periods)
+        self.trim_rst_n = 1
 
     def request(self, periods=3):
         self.read_req = 1
@@ -347,11 +372,12 @@ def case_readout_run_low():
     return bench.stimulus()
 
 
-def case_random(seed, periods=2500, drop_rate=0.0):
-    """Random intervals, RUN changes, read requests, range changes, stray, shifted and dropped BX and
-    short resets."""
+def case_random(seed, periods=2500, drop_rate=0.0, trim_rate=0.0):
+    """Random intervals, RUN changes, read requests, range changes, stray, shifted and dropped BX,
+    short resets, and trim loads of random codes with TRIM_RST_N pulses."""
     bench = Builder(seed)
     rng = bench.rng
+    trim_rng = bench.trim_rng
     bench.reset(4)
     bench.start_bx(rng.randrange(10))
     request_left = 0
@@ -370,10 +396,124 @@ def case_random(seed, periods=2500, drop_rate=0.0):
             bench.drop_bx(rng.randrange(1, 3))
         if rng.random() < 0.0007:
             bench.reset(rng.randrange(1, 9))
+
+        # drawn from their own generator, so the other random cases keep their stimulus
+        if trim_rate and not bench.loading() and trim_rng.random() < trim_rate:
+            bench.load([trim_rng.randrange(32) for _ in range(seqcheck.TRIM_CHANNELS)])
+        if trim_rate and trim_rng.random() < trim_rate / 20:
+            bench.trim_reset(trim_rng.randrange(1, 4))
         bench.read_req = int(request_left > 0)
         request_left = max(request_left - 1, 0)
         bench.step()
     bench.read_req = 0
+    bench.flush()
+    return bench.stimulus()
+
+
+# trim code sets, each code different from the same channel's code in the other sets
+TRIM_SETS = ([3, 28, 17, 9, 30, 5, 22, 14], [31, 0, 12, 25, 6, 19, 1, 26], [10, 21, 4, 15, 27, 8, 29, 2])
+
+
+def case_trim_writing():
+    """Trim loads while every slot writes. The first ends one edge before an edge -1, where the
+    channel about to be written is pending with PRE still high."""
+    bench = Builder(24)
+    bench.reset(4)
+    bench.start_bx(3)
+    bench.step(60)
+    bench.step_to_phase(8)
+    bench.load(TRIM_SETS[0])
+    bench.step(200)
+    bench.step_to_phase(3)
+    bench.load(TRIM_SETS[1])
+    bench.step(150)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_trim_readout():
+    """Trim loads that end while a readout reads, with RUN high and with RUN low."""
+    bench = Builder(25)
+    bench.reset(4)
+    bench.start_bx(6)
+    bench.step(90)
+    bench.request()
+    bench.step(25)
+    bench.load(TRIM_SETS[2])
+    bench.step(READOUT_PERIODS)
+    bench.step(60)
+    bench.run = 0
+    bench.request()
+    bench.step(40)
+    bench.load(TRIM_SETS[0])
+    bench.step(READOUT_PERIODS)
+    bench.run = 1
+    bench.step(50)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_trim_readback():
+    """Loads read back through TRIM_OUT, two of them one edge apart."""
+    bench = Builder(26)
+    bench.reset(4)
+    bench.start_bx(2)
+    bench.step(50)
+    bench.load(TRIM_SETS[0])
+    bench.step(50)
+    bench.load(TRIM_SETS[1])
+    bench.load(TRIM_SETS[2])
+    bench.step(150)
+    bench.load(TRIM_SETS[0])
+    bench.step(100)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_trim_short_reset():
+    """RST_N pulses just after a load, with every channel pending, once the codes are in place, and
+    during a load."""
+    bench = Builder(27)
+    bench.reset(4)
+    bench.start_bx(4)
+    bench.step(60)
+    bench.load(TRIM_SETS[1])
+    bench.step(len(bench.trim_bits))
+    bench.reset(2)
+    bench.step(150)
+    bench.reset(1)
+    bench.step(60)
+    bench.load(TRIM_SETS[2])
+    bench.step(20)
+    bench.reset(3)
+    bench.step(100)
+    bench.flush()
+    return bench.stimulus()
+
+
+def case_trim_reset():
+    """TRIM_RST_N while writing with codes in place, in the middle of a load, and together with
+    RST_N, each followed by a load."""
+    bench = Builder(28)
+    bench.reset(4)
+    bench.start_bx(7)
+    bench.step(50)
+    bench.load(TRIM_SETS[2])
+    bench.step(150)
+    bench.trim_reset(2)
+    bench.step(30)
+    bench.load(TRIM_SETS[0])
+    bench.step(20)
+    bench.trim_reset(1)
+    bench.step(30)
+    bench.load(TRIM_SETS[1])
+    bench.step(150)
+    bench.rst_n = 0
+    bench.trim_reset(3)
+    bench.rst_n = 1
+    bench.step(40)
+    bench.load(TRIM_SETS[2])
+    bench.step(150)
     bench.flush()
     return bench.stimulus()
 
@@ -408,6 +548,12 @@ CASES = {
     "readout_resume": case_readout_resume,
     "readout_run_low": case_readout_run_low,
     "random_drops": lambda: case_random(4, drop_rate=0.004),
+    "trim_writing": case_trim_writing,
+    "trim_readout": case_trim_readout,
+    "trim_readback": case_trim_readback,
+    "trim_short_reset": case_trim_short_reset,
+    "trim_reset": case_trim_reset,
+    "random_trim": lambda: case_random(5, trim_rate=0.01),
 }
 
 

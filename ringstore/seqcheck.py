@@ -39,6 +39,12 @@ REN_FALL = READ_LAST + 1
 RRST_MIN_PS = 45000
 PRECHARGE_MIN_PS = SLOT_PERIODS * PERIOD_PS
 
+# pedestal trim: eight 5-bit codes, shifted in as the 40-bit word {TRIM7, ..., TRIM0}, MSB first
+TRIM_CHANNELS = 8
+TRIM_BITS = 5
+TRIM_CHAIN_BITS = TRIM_CHANNELS * TRIM_BITS
+TRIM_CHAIN_MASK = (1 << TRIM_CHAIN_BITS) - 1
+
 # Event model of the core. OUT settles as one pole of 6 ns (1 mV from a full-scale step in 35 ns, the
 # read-settling budget) and PRE restores a node with the slowest time constant allowed, 7 ns. A reading
 # must agree with the model within 1 mV (0.07 ns in range 1), well above what both leave after a
@@ -49,19 +55,43 @@ OUT_RESET_V = 2.2
 READ_TOLERANCE_V = 1e-3
 
 LOG_HEADER = "# ringstore sequencer log 1"
-FIELDS = ("RANGE", "CLR", "PRE", "WSEL", "RSEL", "RRST", "REN", "READ_CH", "READ_BX", "READ_RANGE",
-          "SAMPLE_RESET", "SAMPLE_SIGNAL", "BUSY", "BX_ERROR")
-FORMATS = {"PRE": (16, 2), "WSEL": (16, 2), "RSEL": (16, 2), "READ_CH": (10, 1), "READ_BX": (16, 3)}
+CONTROL_FIELDS = ("RANGE", "CLR", "PRE", "WSEL", "RSEL", "RRST", "REN", "READ_CH", "READ_BX", "READ_RANGE",
+                  "SAMPLE_RESET", "SAMPLE_SIGNAL", "BUSY", "BX_ERROR")
+TRIM_FIELDS = tuple(f"TRIM{k}" for k in range(TRIM_CHANNELS))
+FIELDS = CONTROL_FIELDS + ("TRIM_OUT",) + TRIM_FIELDS
+FORMATS = {"PRE": (16, 2), "WSEL": (16, 2), "RSEL": (16, 2), "READ_CH": (10, 1), "READ_BX": (16, 3),
+           **{name: (16, 2) for name in TRIM_FIELDS}}
 SWITCHES = ("RANGE", "CLR", "PRE", "WSEL", "RSEL", "RRST", "REN")
+
+# stimulus columns
+INPUTS = ("RST_N", "BX", "RUN", "RANGE_SEL", "READ_REQ", "TRIM_RST_N", "TRIM_LOAD", "TRIM_DATA")
+TRIM_RST_N, TRIM_LOAD, TRIM_DATA = (INPUTS.index(name) for name in ("TRIM_RST_N", "TRIM_LOAD", "TRIM_DATA"))
 
 
 class LogError(Exception):
     pass
 
 
+def trim_stream(codes):
+    """TRIM_DATA bits of one load, first bit first: channel 7 first, each code MSB first."""
+    codes = list(codes)
+    if len(codes) != TRIM_CHANNELS:
+        raise ValueError(f"a trim load takes {TRIM_CHANNELS} codes, not {len(codes)}")
+    for channel, code in enumerate(codes):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << TRIM_BITS:
+            raise ValueError(f"trim code {code!r} of channel {channel} is not a {TRIM_BITS}-bit code")
+    return [code >> bit & 1 for code in reversed(codes) for bit in reversed(range(TRIM_BITS))]
+
+
+def trim_codes(chain):
+    """The eight codes held in a 40-bit chain word, channel 0 first."""
+    return tuple(chain >> (TRIM_BITS * k) & ((1 << TRIM_BITS) - 1) for k in range(TRIM_CHANNELS))
+
+
 @dataclass
 class Stimulus:
-    """Inputs for each rising edge (edge i at i * 5 ns) and the STOP delay of each BX."""
+    """Inputs for each rising edge (edge i at i * 5 ns, columns as in INPUTS) and the STOP delay of
+    each BX."""
     rows: list
     intervals: dict
 
@@ -69,11 +99,12 @@ class Stimulus:
         return "".join(" ".join(str(value) for value in row) + "\n" for row in self.rows)
 
     def validate(self):
-        if not self.rows or self.rows[0][0] != 0:
-            raise ValueError("a stimulus starts with RST_N asserted")
+        if not self.rows or self.rows[0][0] != 0 or len(self.rows[0]) != len(INPUTS) \
+                or self.rows[0][TRIM_RST_N] != 0:
+            raise ValueError("a stimulus starts with RST_N and TRIM_RST_N asserted")
         for edge, row in enumerate(self.rows):
-            if len(row) != 5 or any(value not in (0, 1) for value in row):
-                raise ValueError(f"stimulus row {edge} is not five bits: {row}")
+            if len(row) != len(INPUTS) or any(value not in (0, 1) for value in row):
+                raise ValueError(f"stimulus row {edge} is not {len(INPUTS)} bits: {row}")
             if row[1] and edge not in self.intervals:
                 raise ValueError(f"BX at edge {edge} has no interval")
 
@@ -255,10 +286,13 @@ class Replay:
         index = bisect_right(self.times, time) - 1
         return self.log.records[max(index, 0)][1]
 
-    def rst_n_at(self, time):
-        """RST_N as driven at time (after any change at that time)."""
+    def row_at(self, time):
+        """Inputs as driven at time (after any change at that time)."""
         edge = 0 if time < 1000 else (time - 1000) // PERIOD_PS + 1
-        return self.stimulus.rows[min(edge, len(self.stimulus.rows) - 1)][0]
+        return self.stimulus.rows[min(edge, len(self.stimulus.rows) - 1)]
+
+    def rst_n_at(self, time):
+        return self.row_at(time)[0]
 
     def fail(self, time, message):
         if not self.quiet:
@@ -307,6 +341,7 @@ class Replay:
         self.sweep_edges()
         self.check_range()
         self.check_strobes()
+        self.check_trim()
         self.finish()
         return self.result
 
@@ -421,7 +456,7 @@ class Replay:
             self.rrst_rise = time if state["RRST"] else None
             self.check_levels(time, state)
             return
-        changed = {name for name in FIELDS if state[name] != old[name]}
+        changed = {name for name in CONTROL_FIELDS if state[name] != old[name]}
         rst_n = self.rst_n_at(time)
 
         # An asserted reset may cut any write or read short, so only its own levels are checked.
@@ -784,8 +819,10 @@ class Replay:
                 self.fail(time, "a read request waits more than two slots for its readout")
 
             # A write is due at every edge -1 with RUN high, no readout and no request still pending
-            # after the edge, except the two that follow reset or a change of RANGE.
-            due = (not quiet and rows[edge][2] and not before["REN"] and not after["REN"]
+            # after the edge, except the two that follow reset or a change of RANGE. A reset asserted
+            # 1 ns after the edge cuts the write before CLR falls, so no write is seen there.
+            cut = edge + 1 < len(rows) and not rows[edge + 1][0]
+            due = (not quiet and not cut and rows[edge][2] and not before["REN"] and not after["REN"]
                    and not (before["BUSY"] and after["BUSY"]))
             if due and edge not in starts:
                 self.fail(time, "no write at an edge -1 with RUN high and no request or readout")
@@ -843,6 +880,106 @@ class Replay:
             high = bisect_left(switches, time + PERIOD_PS)
             if high > low:
                 self.fail(time, "an ADC strobe within one period of a switch edge")
+
+    # pedestal trim
+    def trim_model(self):
+        """Chain after each edge, and the codes of the newest load completed at or before each edge,
+        from the inputs alone. A row with TRIM_RST_N low clears both."""
+        rows = self.stimulus.rows
+        last_edge = max(self.log.end_ps // PERIOD_PS, len(rows) - 1)
+        chain_after = [0] * (last_edge + 1)
+        codes_after = [trim_codes(0)] * (last_edge + 1)
+        loads = []
+        chain, codes, loading = 0, trim_codes(0), False
+        for edge in range(1, last_edge + 1):
+            row = rows[min(edge, len(rows) - 1)]
+            if not row[TRIM_RST_N]:
+                chain, codes, loading = 0, trim_codes(0), False
+            elif row[TRIM_LOAD]:
+                chain = (chain << 1 | row[TRIM_DATA]) & TRIM_CHAIN_MASK
+                loading = True
+            elif loading:
+                codes, loading = trim_codes(chain), False
+                loads.append((edge, codes))
+            chain_after[edge], codes_after[edge] = chain, codes
+        return chain_after, codes_after, loads
+
+    def pre_across(self, channel, edge):
+        """PRE of the channel high just before the edge and just after it."""
+        time = edge * PERIOD_PS
+        return bool(self.before(time)["PRE"] >> channel & 1 and self.after(time)["PRE"] >> channel & 1)
+
+    def check_trim(self):
+        fail = self.result.fail
+        rows = self.stimulus.rows
+        chain_after, codes_after, loads = self.trim_model()
+        last_edge = len(chain_after) - 1
+
+        def row(edge):
+            return rows[min(edge, len(rows) - 1)]
+
+        # every change of a code
+        for (_, old), (time, state) in zip(self.log.records, self.log.records[1:]):
+            trim_reset = not self.row_at(time)[TRIM_RST_N]
+            reset_moved = self.rst_n_at(time) != self.rst_n_at(time - 1)
+            if state["TRIM_OUT"] != old["TRIM_OUT"] and time % PERIOD_PS and not trim_reset:
+                fail(time, "TRIM_OUT changed off its clock edge")
+            for channel, name in enumerate(TRIM_FIELDS):
+                if state[name] == old[name]:
+                    continue
+                if trim_reset:
+                    if state[name]:
+                        fail(time, f"{name} went to {state[name]} while TRIM_RST_N was asserted")
+                    continue
+                if time % PERIOD_PS:
+                    if reset_moved or not self.rst_n_at(time):
+                        fail(time, f"{name} changed with RST_N, which must leave the codes alone")
+                    else:
+                        fail(time, f"{name} changed off its clock edge")
+                    continue
+                edge = time // PERIOD_PS
+                if not self.pre_across(channel, edge):
+                    fail(time, f"{name} changed at an edge where PRE{channel} was not high before and after")
+                if row(edge)[TRIM_LOAD]:
+                    fail(time, f"{name} changed at an edge with TRIM_LOAD high")
+                expected = codes_after[min(edge, last_edge)][channel]
+                if state[name] != expected:
+                    fail(time, f"{name} took {state[name]}, not channel {channel}'s code {expected} of the "
+                               f"newest completed load")
+
+        # TRIM_RST_N clears every code and the chain
+        for edge in range(len(rows)):
+            if not rows[edge][TRIM_RST_N] and (edge == 0 or rows[edge - 1][TRIM_RST_N]):
+                time = 0 if edge == 0 else edge * PERIOD_PS - 4000
+                state = self.after(time)
+                held = [name for name in TRIM_FIELDS + ("TRIM_OUT",) if state[name]]
+                if held:
+                    fail(time, f"TRIM_RST_N left {', '.join(held)} set")
+
+        # the old contents leave on TRIM_OUT, so a load gives back the one before it
+        for edge in range(1, last_edge + 1):
+            time = edge * PERIOD_PS
+            if not self.row_at(time)[TRIM_RST_N]:
+                continue
+            expected = chain_after[edge] >> (TRIM_CHAIN_BITS - 1)
+            if self.after(time)["TRIM_OUT"] != expected:
+                during = " during a load" if row(edge)[TRIM_LOAD] or row(edge + 1)[TRIM_LOAD] else ""
+                fail(time, f"TRIM_OUT is {self.after(time)['TRIM_OUT']}{during}, where the chain holds {expected}")
+
+        # each channel takes a completed load at its first precharge that spans an edge with
+        # TRIM_LOAD low, unless another load or TRIM_RST_N comes first
+        for end, codes in loads:
+            for channel, name in enumerate(TRIM_FIELDS):
+                for edge in range(end + 1, last_edge + 1):
+                    if not row(edge)[TRIM_RST_N] or row(edge)[TRIM_LOAD]:
+                        break
+                    if self.pre_across(channel, edge):
+                        taken = self.after(edge * PERIOD_PS)[name]
+                        if taken != codes[channel]:
+                            fail(edge * PERIOD_PS, f"{name} is {taken} at the first precharge after the load "
+                                                   f"that ended at {end * PERIOD_PS / 1000:.1f} ns, not "
+                                                   f"{codes[channel]}")
+                        break
 
     def finish(self):
         for write in self.held:

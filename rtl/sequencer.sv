@@ -6,7 +6,9 @@
 // (range 1) or 37.5 ns (range 2) after it from a falling-edge flip-flop. A read request or RUN low
 // stops writing at the end of the slot, and a readout then reads every finished result from oldest
 // to newest, precharging each channel after its read and resuming at the channel after the newest.
-// RRST holds the read bus at its reset level whenever no read slot runs.
+// RRST holds the read bus at its reset level whenever no read slot runs. Eight 5-bit pedestal trim
+// codes are shifted in on TRIM_DATA, and a completed load reaches channel k only at an edge where PRE_k
+// is high before and after it.
 module sequencer (
     input  logic        CLK,
     input  logic        RST_N,
@@ -14,6 +16,9 @@ module sequencer (
     input  logic        RUN,
     input  logic        RANGE_SEL,
     input  logic        READ_REQ,
+    input  logic        TRIM_RST_N,
+    input  logic        TRIM_LOAD,
+    input  logic        TRIM_DATA,
     output logic        RANGE,
     output logic        CLR,
     output logic [7:0]  PRE,
@@ -27,7 +32,16 @@ module sequencer (
     output logic        SAMPLE_RESET,
     output logic        SAMPLE_SIGNAL,
     output logic        BUSY,
-    output logic        BX_ERROR
+    output logic        BX_ERROR,
+    output logic        TRIM_OUT,
+    output logic [4:0]  TRIM0,
+    output logic [4:0]  TRIM1,
+    output logic [4:0]  TRIM2,
+    output logic [4:0]  TRIM3,
+    output logic [4:0]  TRIM4,
+    output logic [4:0]  TRIM5,
+    output logic [4:0]  TRIM6,
+    output logic [4:0]  TRIM7
 );
 
     // slot and read timing, in clock periods
@@ -255,6 +269,44 @@ module sequencer (
                 default: ;
             endcase
         end
+
+    // Pedestal trim. The chain shifts towards bit 39, so the first bit of a load ends in bit 4 of
+    // channel 7 and the last in bit 0 of channel 0, and the old contents leave on TRIM_OUT in the
+    // order they were loaded. A channel holding a result never sees its code move, and the trim
+    // registers have their own reset, so RST_N never clears a code.
+    logic [39:0] trim_chain;
+    logic        trim_loading;
+    logic [7:0]  trim_pending;
+    logic [7:0]  pre_stays;
+    logic [7:0]  trim_take;
+    logic [4:0]  trim_code [8];
+
+    // held is set only where a write starts, so this is PRE after the edge
+    assign pre_stays = ~held & ~(start_write ? 8'd1 << pointer : 8'd0);
+    assign trim_take = trim_pending & pre_stays & {8{!TRIM_LOAD}};
+    assign TRIM_OUT  = trim_chain[39];
+
+    always_ff @(posedge CLK or negedge TRIM_RST_N)
+        if (!TRIM_RST_N) begin
+            trim_chain   <= '0;
+            trim_loading <= 1'b0;
+            trim_pending <= '0;
+            for (int k = 0; k < 8; k++) trim_code[k] <= '0;
+        end else begin
+            trim_loading <= TRIM_LOAD;
+            if (TRIM_LOAD) trim_chain <= {trim_chain[38:0], TRIM_DATA};
+
+            // the edge that ends a load marks every channel
+            if (trim_loading && !TRIM_LOAD) trim_pending <= '1;
+            else                            trim_pending <= trim_pending & ~trim_take;
+
+            for (int k = 0; k < 8; k++)
+                if (trim_take[k]) trim_code[k] <= trim_chain[5 * k +: 5];
+        end
+
+    assign {TRIM7, TRIM6, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0} =
+        {trim_code[7], trim_code[6], trim_code[5], trim_code[4],
+         trim_code[3], trim_code[2], trim_code[1], trim_code[0]};
 
     // CLR, on falling edges
     always_ff @(negedge CLK or negedge rst_n)

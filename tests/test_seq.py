@@ -14,6 +14,7 @@ FAULT_CASES = {
     "range_at_reset": ["range_reset"],
     "no_missing_bx": ["bx_drop_one", "bx_drop_two"],
     "resume_late": ["readout_resume", "readout_run_low"],
+    "trim_to_held_channel": ["trim_writing", "trim_readout"],
 }
 
 
@@ -177,6 +178,65 @@ def test_range_change_at_a_write_is_caught(clean_log):
     assert any("a write began 0.0 ns after RANGE changed" in failure for failure in result.failures)
 
 
+def trim_load():
+    """One trim load while channels 0 to 4 are written, then a readout."""
+    bench = seqbench.Builder(0, [7.0, 2.0, 3.0, None, 5.0, 10.0])
+    bench.reset(4)
+    bench.start_bx(3)
+    bench.step(50)
+    bench.load(seqbench.TRIM_SETS[0])
+    bench.step(50)
+    bench.flush()
+    return bench.stimulus()
+
+
+@pytest.fixture(scope="module")
+def trim_log(icarus):
+    folder, program = icarus
+    seqbench.run_case(folder, program, "trim", trim_load(), linear)
+    return (folder / "trim.log").read_text()
+
+
+def test_trim_load_reaches_every_channel(trim_log):
+    assert seqcheck.check(trim_load(), trim_log, linear).failures == []
+    final = records(trim_log)[-1][1]
+    assert [final[f"TRIM{k}"] for k in range(8)] == seqbench.TRIM_SETS[0]
+
+
+def test_trim_code_moved_on_a_held_channel_is_caught(trim_log):
+    # channel 1 takes its code while it holds the result of its write
+    write = first_time(trim_log, "WSEL", 2)
+    moved = edit(trim_log, write + 10000, write + 500000, {"TRIM1": "1c"})
+    result = seqcheck.check(trim_load(), moved, linear)
+    assert any("TRIM1 changed at an edge where PRE1 was not high before and after" in failure
+               for failure in result.failures)
+
+
+def test_trim_out_not_giving_back_the_chain_is_caught(trim_log):
+    # the chain is clear before the load, so TRIM_OUT stays low until its last edge
+    start = next(edge for edge, row in enumerate(trim_load().rows) if row[seqcheck.TRIM_LOAD])
+    time = (start + 5) * seqcheck.PERIOD_PS
+    flipped = edit(trim_log, time, time + seqcheck.PERIOD_PS, {"TRIM_OUT": "1"})
+    result = seqcheck.check(trim_load(), flipped, linear)
+    assert any("TRIM_OUT is 1 during a load, where the chain holds 0" in failure for failure in result.failures)
+
+
+def test_trim_stream_order():
+    # channel 7 first, each code MSB first
+    codes = [1, 2, 4, 8, 16, 31, 0, 21]
+    expected = "10101 00000 11111 10000 01000 00100 00010 00001"
+    assert "".join(map(str, seqcheck.trim_stream(codes))) == expected.replace(" ", "")
+    chain = int(expected.replace(" ", ""), 2)
+    assert list(seqcheck.trim_codes(chain)) == codes
+
+
+@pytest.mark.parametrize("codes", [[0] * 7, [0] * 9, [32] + [0] * 7, [0] * 7 + [-1], [1.0] + [0] * 7,
+                                   [True] + [0] * 7])
+def test_trim_stream_refuses_a_bad_load(codes):
+    with pytest.raises(ValueError):
+        seqcheck.trim_stream(codes)
+
+
 def test_worst_error_is_the_largest_in_either_order():
     small = seqcheck.Read(0, 0, 0, 1, 0, 0.1002, 0.1000)
     large = seqcheck.Read(0, 1, 1, 2, 0, 0.2993, 0.3000)
@@ -186,9 +246,9 @@ def test_worst_error_is_the_largest_in_either_order():
 
 
 def test_bx_phase_from_the_inputs():
-    rows = [(0, 0, 1, 0, 0)] * 3 + [(1, 0, 1, 0, 0)] * 40
+    rows = [(0, 0, 1, 0, 0, 0, 0, 0)] * 3 + [(1, 0, 1, 0, 0, 1, 0, 0)] * 40
     for edge in (5, 15, 18, 25):
-        rows[edge] = (1, 1, 1, 0, 0)
+        rows[edge] = (1, 1, 1, 0, 0, 1, 0, 0)
     stimulus = seqcheck.Stimulus(rows, {5: None, 15: None, 18: None, 25: None})
     edges = seqcheck.Edges(stimulus)
     assert [edge for edge, wrong in enumerate(edges.wrong) if wrong] == [18, 25]
@@ -201,9 +261,9 @@ def test_bx_phase_from_the_inputs():
 
 
 def test_missing_bx_is_flagged_and_counted():
-    rows = [(0, 0, 1, 0, 0)] * 3 + [(1, 0, 1, 0, 0)] * 50
+    rows = [(0, 0, 1, 0, 0, 0, 0, 0)] * 3 + [(1, 0, 1, 0, 0, 1, 0, 0)] * 50
     for edge in (5, 15, 45):
-        rows[edge] = (1, 1, 1, 0, 0)
+        rows[edge] = (1, 1, 1, 0, 0, 1, 0, 0)
     stimulus = seqcheck.Stimulus(rows, {5: None, 15: None, 45: None})
     edges = seqcheck.Edges(stimulus)
     assert [edge for edge, missing in enumerate(edges.missing) if missing] == [25, 35]

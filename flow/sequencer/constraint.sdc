@@ -18,16 +18,19 @@ set_load 0.010 [all_outputs]
 
 # Inputs come from the chip's clocked logic on the same clock (BX from the clock generator, the
 # rest from the readout control), so they settle within 1 ns of the edge and change no sooner
-# than a flip-flop's clock-to-output time. RST_N is asynchronous, but its release is timed
-# the same way so the synchroniser's recovery and removal checks stay in.
+# than a flip-flop's clock-to-output time. RST_N and TRIM_RST_N are asynchronous, but their
+# release is timed the same way so the recovery and removal checks stay in.
 set_input_delay -clock clk -max 1.0 $inputs
 set_input_delay -clock clk -min 0.1 $inputs
 
 # The outputs drive the local inverters at the analog IP's inputs and the chip's readout logic.
 # 1 ns is left for the wire and those buffers. CLR is launched on the falling edge and the IP
-# expects it half a period after the others, so its budget counts from the falling edge.
+# expects it half a period after the others, so its budget counts from the falling edge. The trim
+# codes get PRE's budget, because the plates they set must settle 2 ns before START, and TRIM_OUT
+# goes back to the readout control like the status lines.
 set rising_outputs [get_ports {RANGE PRE[*] WSEL[*] RSEL[*] RRST REN READ_CH[*] READ_BX[*]
-    READ_RANGE SAMPLE_RESET SAMPLE_SIGNAL BUSY BX_ERROR}]
+    READ_RANGE SAMPLE_RESET SAMPLE_SIGNAL BUSY BX_ERROR
+    TRIM0[*] TRIM1[*] TRIM2[*] TRIM3[*] TRIM4[*] TRIM5[*] TRIM6[*] TRIM7[*] TRIM_OUT}]
 set_output_delay -clock clk -max 1.0 $rising_outputs
 set_output_delay -clock clk -min 0.0 $rising_outputs
 set_output_delay -clock clk -clock_fall -max 1.0 [get_ports CLR]
