@@ -1,8 +1,8 @@
 # ringstore build and checks
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := isrc steer rsff holdarray readout
-DRAWN := isrc steer rsff holdarray readout
+CELLS := isrc steer rsff holdarray readout trimdac
+DRAWN := isrc steer rsff holdarray readout trimdac
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

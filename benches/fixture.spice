@@ -42,11 +42,22 @@ xb_rsel5 RSEL5 s_rsel5 vdrv 0 sg13g2_buf_1
 xb_rsel6 RSEL6 s_rsel6 vdrv 0 sg13g2_buf_1
 xb_rsel7 RSEL7 s_rsel7 vdrv 0 sg13g2_buf_1
 
+* the trim lines' drivers come with each stimulus, because most benches hold them still
+
 * the IP and its pad load
 xdut VDD 0 VDDR IREF RANGE START STOP CLR
 + PRE0 PRE1 PRE2 PRE3 PRE4 PRE5 PRE6 PRE7
 + WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7
 + RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7
-+ RRST REN OUT ringstore
++ RRST REN OUT
++ TRIM0_0 TRIM0_1 TRIM0_2 TRIM0_3 TRIM0_4
++ TRIM1_0 TRIM1_1 TRIM1_2 TRIM1_3 TRIM1_4
++ TRIM2_0 TRIM2_1 TRIM2_2 TRIM2_3 TRIM2_4
++ TRIM3_0 TRIM3_1 TRIM3_2 TRIM3_3 TRIM3_4
++ TRIM4_0 TRIM4_1 TRIM4_2 TRIM4_3 TRIM4_4
++ TRIM5_0 TRIM5_1 TRIM5_2 TRIM5_3 TRIM5_4
++ TRIM6_0 TRIM6_1 TRIM6_2 TRIM6_3 TRIM6_4
++ TRIM7_0 TRIM7_1 TRIM7_2 TRIM7_3 TRIM7_4
++ ringstore
 cpad OUT 0 2p
 

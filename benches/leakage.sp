@@ -14,7 +14,8 @@ iref VDD iref 10u
 rref VDD iref 10Meg
 xisrc VDD 0 iref 0 a ibuf isrc
 xsel VDD 0 0 VDD 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gd g0 g1 g2 g3 g4 g5 g6 g7
-+ hc0 hc1 h2 h3 h4 h5 h6 h7 holdarray
++ hc0 hc1 h2 h3 h4 h5 h6 h7
++ pre_late0 pre_late1 pre_late2 pre_late3 pre_late4 pre_late5 pre_late6 pre_late7 holdarray
 xsw VDD 0 a gd g0 g1 g2 g3 g4 g5 g6 g7 hs0 hs1 h2 h3 h4 h5 h6 h7 steer
 xread VDD VDDR 0 VDD rrst 0 0 0 0 0 0 0 rsel7 hr0 hr1 h2 h3 h4 h5 h6 hold7 ibuf out readout
 vpre0 near hc0 0

@@ -15,7 +15,8 @@ iref1 VDD iref1 10u ac 1
 rref1 VDD iref1 10Meg
 xisrc1 VDD 0 iref1 range1 a1 ibuf1 isrc
 xsel1 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD gd1 g10 g11 g12 g13 g14 g15 g16 g17
-+ h10 h11 h12 h13 h14 h15 h16 h17 holdarray
++ h10 h11 h12 h13 h14 h15 h16 h17
++ pre_late1_0 pre_late1_1 pre_late1_2 pre_late1_3 pre_late1_4 pre_late1_5 pre_late1_6 pre_late1_7 holdarray
 xsw1 VDD 0 a1 gd1 g10 g11 g12 g13 g14 g15 g16 g17 h10 h11 h12 h13 h14 h15 h16 h17 steer
 vsense1 hold h10 0
 hsense1 n1 0 vsense1 1
@@ -24,7 +25,8 @@ iref2 VDD iref2 10u ac 1
 rref2 VDD iref2 10Meg
 xisrc2 VDD 0 iref2 range2 a2 ibuf2 isrc
 xsel2 VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD gd2 g20 g21 g22 g23 g24 g25 g26 g27
-+ h20 h21 h22 h23 h24 h25 h26 h27 holdarray
++ h20 h21 h22 h23 h24 h25 h26 h27
++ pre_late2_0 pre_late2_1 pre_late2_2 pre_late2_3 pre_late2_4 pre_late2_5 pre_late2_6 pre_late2_7 holdarray
 xsw2 VDD 0 a2 gd2 g20 g21 g22 g23 g24 g25 g26 g27 h20 h21 h22 h23 h24 h25 h26 h27 steer
 vsense2 hold h20 0
 hsense2 n2 0 vsense2 1

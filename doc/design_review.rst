@@ -9,8 +9,10 @@ added D1 to D5. E1 was found in the waveforms of the extracted runs. The sequenc
 plan was reviewed on its own, edge by edge (S1 to S5). F1 was found by the sequencer's bench and F2
 by the first clean-clone run with the sequencer co-simulated. F3 was seen in the waveforms of that
 bench once it ran at every corner. G1 to G12 and T6 come from a review of the finished
-specification and of the trim DAC and macro plan, and H1 to H6 were found while repairing them and
-drawing ``rsff`` and ``readout``. The table keeps each finding, the fix that went into the plan or
+specification and of the trim DAC and macro plan, and H1 to H7 were found while repairing them and
+drawing ``rsff`` and ``readout``. T1 to T5 come from the same review of the trim plan and T7 to T9
+from a second reading of it against the sequencer, and J1 and J2 were found while building the
+trim DAC. The table keeps each finding, the fix that went into the plan or
 the design, and the bench or run that covers it now.
 
 .. list-table::
@@ -402,3 +404,72 @@ the design, and the bench or run that covers it now.
      - A PMOS load of 1 by 0.6 um on each stack node, as in ``rsff``
        (``doc/failures/holdarray_stack_node.rst``); the node stays above -0.07 V.
      - Row ``lv_vmax``. Clean-clone ``.ci/run`` of commit 57ddd2d: 0.102 to 0.146 V, the worst now at the pins' own inverters.
+   * - T1
+     - New codes reached channels still holding results: after a trim load during writing, the next
+       RUN-low slot or readout start applied them, moving a held node by up to 12.7 mV.
+     - serious
+     - Channel k's code register takes a new code only at an edge where PRE_k is high before and
+       after it (``rtl/sequencer.sv``).
+     - ``seq`` rule that a code moves only there, cases ``trim_writing`` and ``trim_readout``, and
+       the planted ``trim_to_held_channel.patch``, which ``seq`` catches. ``whole`` loads a second set
+       of codes while range 2 writes, and every channel still reads on its line.
+   * - T2
+     - Every write pushed charge into a divided trim reference, which sat 5 to 15 mV high under
+       continuous writing.
+     - serious
+     - The plates switch between VSS and VDD only, and each unit is three of the kit's smallest
+       MIMs in series (``xschem/trimdac.sch``).
+     - ``trim`` bench rows ``trim_lsb``, ``trim_range`` and ``trim_dnl``. The LSB follows VDD and
+       misses its window by about 1 % at ss_cold and ff_hot (``doc/failures/trimdac_lsb_window.rst``).
+   * - T3
+     - A trim bank on the hold node cut the slopes by 3 % and took the cold corners out of the slope
+       window of ``channels_ok``.
+     - serious
+     - The hold capacitors shrink from 18.2 to 17.96 um square, by the 52.7 fF that the extracted
+       bank puts on its node.
+     - Row ``function`` at every corner, and the model bench's ``hold_pf``.
+   * - T4
+     - RANGE followed RANGE_SEL until the first write and switched the range leg 5 ns before it.
+     - serious
+     - RANGE is taken at the first edge -1 after reset, and the first write comes a slot later.
+     - ``seq`` case ``range_reset`` and the planted ``range_at_reset.patch``.
+   * - T5
+     - A 1.14 um square MIM is under the kit's minimum MIM area.
+     - minor
+     - 1.15 um square.
+     - DRC and LVS of ``signoff/trimdac.toml``.
+   * - T7
+     - A code transfer gated by PRE_k alone could land on the edge where PRE_k falls and race the
+       precharge switch opening.
+     - serious
+     - The transfer needs PRE_k high on the next edge too, and the plates take PRE_LATE, the
+       precharge driver's late inverter, so they move a gate after the switch is off.
+     - ``seq`` rule (PRE_k high before and after the edge). The ``trim`` bench prints how far the
+       node is from settled 3 ns after PRE falls, against code 0.
+   * - T8
+     - A serial load takes 40 periods, so a transfer gated by PRE_k could hand a channel a
+       half-shifted code.
+     - serious
+     - Only a completed load moves: its end marks every channel pending, and nothing moves while
+       TRIM_LOAD is high.
+     - ``seq`` rule that every new code is the channel's code of a completed load, cases
+       ``trim_readback`` and ``random_trim``.
+   * - T9
+     - With the trim registers on RST_N, every short reset cleared the codes.
+     - serious
+     - The trim registers have their own reset, TRIM_RST_N; RST_N leaves them alone.
+     - ``seq`` cases ``trim_short_reset`` and ``trim_reset``, and the reset test with both resets.
+   * - J1
+     - A bit falling while its channel precharged kicked the plate NAND's stack node below VSS,
+       where it stayed until the next write: 0.23 V past VDD on the top NMOS in ``whole`` at tt.
+     - serious
+     - A 1 by 0.6 um PMOS load on each stack node, as in ``holdarray``
+       (``doc/failures/trimdac_stack_node.rst``).
+     - Row ``lv_vmax``, which ``whole`` judges with the codes reloaded while writing runs.
+   * - J2
+     - One code moves its plates by VDD, so the LSB follows VDD over a 1.222 ratio while its window
+       allows 1.216, and the capacitor corners widen that to 1.240.
+     - minor
+     - None in the plan's terms; the unit is set to balance the two misses, and the row stands
+       printed as out of reach with its three attempts (``doc/failures/trimdac_lsb_window.rst``).
+     - Row ``trim_lsb``, pending.

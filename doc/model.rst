@@ -16,7 +16,9 @@ far above VDD the node sits once the precharge has let go of it. The CLR time is
 and 37.0 ns in range 2: the sequencer raises CLR 22.5 or 37.5 ns after the clock edge that launches
 START, and START follows that edge by 0.5 ns. The first write after a range change, which the
 sequencer makes two slots after the range leg switched, discharges its node by the first-write
-excess more (``out_reading_v(..., first=True)``). The functions that other benches
+excess more (``out_reading_v(..., first=True)``). A channel's trim code lowers its node by
+the code times the trim LSB before the window opens, so it adds code x LSB x read gain to the
+reading (``out_reading_v(..., code=k)``). The functions that other benches
 use are ``hold_discharge_v`` and ``out_reading_v``. Both take the range (1 or 2), an interval in
 ns or an array of them (None for a window without STOP) and a channel. For example,
 ``out_reading_v(Params.load("params.json"), 1, [6.0, 12.0, 18.0])`` gives three readings in volts.
@@ -62,6 +64,11 @@ use the cells of the signoff netlist, so the drawn blocks come from their extrac
      - in each range, a 5 ns write two slots after the range change, given up, then the same write
        again and an 8 ns one on the whole write path; the offset is where the line through the last
        two discharges reaches zero, and the excess is the first write's discharge over the second's
+   * - trim LSB
+     - ``write.sp``
+     - two slots without START at the end of the same run, on a channel that holds code 0 and one
+       that holds the full code; the LSB is the difference of the two hold levels 0.5 ns before
+       START over 31
    * - timing noise
      - ``noise.sp``, which runs the ``noise`` bench's own deck (``benches/noise.sp``)
      - .noise of the current into a pinned hold node in each range and of the follower, an
@@ -146,3 +153,27 @@ Records
 records below with ``python3 -m ringstore.records``. They are too long for CI.
 
 .. include:: model_records.rst
+
+Trim codes from a pedestal scan
+-------------------------------
+
+The eight channels read slightly different pedestals, the reading at zero interval, because their
+switches, read selects and capacitors mismatch. Each channel's 5-bit code adds a fixed offset to its
+readings and can bring the pedestals together to within one code. A back-end computes the codes
+from a pedestal scan:
+
+1. Load code 0 into every channel and write every channel at the shortest interval (5 ns in range
+   1), several times if the ADC's noise asks for it, and average each channel's readings.
+2. Take the LSB at OUT from the datasheet for the chip's VDD (0.34 mV per volt of VDD at tt, from the ``trimsearch`` bench on the extracted leaves), or
+   measure it: load code 16 into every channel, repeat step 1, and divide each channel's change by
+   16.
+3. Raise every channel to a common target by whole codes: code_k = round((target - reading_k) /
+   LSB), with the target between the highest reading and half a code above it, chosen to leave the
+   smallest spread, so the highest channel keeps code 0.
+4. Load the codes (``ringstore.seqcheck.trim_stream`` gives the bit stream). Every channel then
+   reads the same pedestal within a code, and one line a range converts all eight channels'
+   readings to time.
+
+The ``trimsearch`` bench does steps 1, 3 and a check read under each fixed-seed mismatch sample at
+tt (``ringstore/trimsearch.py``), and prints the spread before and after in codes
+(``residual_lsb``).

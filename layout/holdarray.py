@@ -198,9 +198,10 @@ def draw_slice(x, y0, kind, k=0):
         bar, dummy_gate, hold = precharge(x + 1.5, y0)
         jog(x + 0.58, bar[0] + 0.1, bar[1])
         # late inverter, fed on Metal1 under the pair, driving the dummy gate
-        late = inverter(x + X_LATE, y0, 0.5, 0.75)
+        late = inverter(x + X_LATE, y0, 1.0, 1.5)
         jog(x + 0.58, late[0] + 0.1, late[1])
         jog(dummy_gate[0] - 0.13, x + X_LATE + 0.74, dummy_gate[1])
+        pins.append((f"PRE_LATE{k}", (x + X_LATE + 0.66, y0 + 4.5)))
         wsel_in = inverter(x + X_WSEL, y0, 0.5, 0.75)
         wsel_buf = inverter(x + X_WSEL + 1.4, y0, 0.5, 0.75)
         jog(x + X_WSEL + 0.58, wsel_buf[0] + 0.1, wsel_buf[1])
@@ -220,15 +221,17 @@ def draw_slice(x, y0, kind, k=0):
 # The G lines switch one at a time, so they need no shield between them, only room.
 # Every WSEL and PRE line runs between shields too. Side by side, two neighbours rising together
 # lifted a line that its driver held high up to 0.2 V above VDD.
+# PRE_LATE, which times the trim plates, leaves at the left edge beside the hold buses.
 G_PITCH, SHIELD_PITCH, INPUT_PITCH = 1.5, 1.5, 0.6
 TRACKS = ([("G0", 0.0)] + [(f"G{k}", G_PITCH) for k in range(1, 8)]
           + [(name, SHIELD_PITCH) for name in ("VSS", "GD", "VSS", "Q", "VSS", "QB", "VSS")]
-          + [(name, INPUT_PITCH) for kind in ("WSEL", "PRE") for k in range(8) for name in (f"{kind}{k}", "VSS")])
+          + [(name, INPUT_PITCH) for kind in ("WSEL", "PRE", "PRE_LATE") for k in range(8)
+             for name in (f"{kind}{k}", "VSS")])
 TRACK_TOP, TRACK_BOTTOM = 1.0, 0.7
 TRACK_DEPTH = sum(pitch for name, pitch in TRACKS)
 
 # capacitor array: 2 x 16 units, two mirrored columns for each channel, ringed by dummies
-MIM, PX, PY = 18.2, 22.6, 21.8
+MIM, PX, PY = 17.96, 22.6, 21.8
 COLUMNS, ROWS = 18, 4
 # one slice under each column, its hold tap midway between two column taps
 SLICE_Y, SLICE_PITCH, SLICE_X = TRACK_BOTTOM + TRACK_DEPTH + TRACK_TOP, PX, 18.7
@@ -335,11 +338,13 @@ box("m5", spine - 0.5, SLICE_Y + 0.2, spine + 0.5, AY + 8.1 + 2.0)
 box("m5", AX + (COLUMNS - 1) * PX + MIM, AY + 8.1, spine + 0.5, AY + 10.1)
 via("m1", "m5", spine, SLICE_Y + 0.5)
 
-# signal tracks below the slices: G and GD to the left edge, Q, QB and the inputs to the right edge.
-# QB runs as far left as Q, so the two see the same track and the same shields.
-# Every WSEL and PRE line starts at channel 0, so all eight of a kind carry the same load.
+# signal tracks below the slices: G, GD and PRE_LATE to the left edge, Q, QB and the inputs to the
+# right edge. QB runs as far left as Q, so the two see the same track and the same shields.
+# Every WSEL and PRE line starts at channel 0, and every PRE_LATE line ends at channel 7, so all
+# eight of a kind carry the same load.
 q_from = min(p[0] for n, p in ports if n in ("Q", "QB")) - 0.2
-input_from = {kind: min(p[0] for n, p in ports if n.startswith(kind)) - 0.2 for kind in ("WSEL", "PRE")}
+late_to = max(p[0] for n, p in ports if n.startswith("PRE_LATE")) + 0.2
+input_from = {kind: min(p[0] for n, p in ports if n.rstrip("0123456789") == kind) - 0.2 for kind in ("WSEL", "PRE")}
 shields = []
 y = SLICE_Y - TRACK_TOP
 for name, pitch in TRACKS:
@@ -350,8 +355,10 @@ for name, pitch in TRACKS:
         shields.append(y)
         continue
     xs = [p[0] for n, p in ports if n == name]
-    left = name.startswith("G")
-    if left:
+    left = name.startswith(("G", "PRE_LATE"))
+    if name.startswith("PRE_LATE"):
+        x0, x1 = 0, late_to
+    elif left:
         x0, x1 = 0, max(xs) + 0.2
     elif name in ("Q", "QB"):
         x0, x1 = q_from, WIDTH

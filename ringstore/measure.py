@@ -199,3 +199,62 @@ def ktc_v(capacitance, temperature_c):
 
 def rms_v(frequency, voltage_density):
     return float(np.sqrt(np.trapezoid(voltage_density ** 2, frequency)))
+
+
+def kick_mv(t, v, edge_s, lead_s=10e-9, gap_s=1e-9, after_s=5e-9):
+    """Change of v across an edge, in mV: its value after_s past the edge against the line fitted to
+    it over the lead_s that ends gap_s before the edge, so a steady leak does not count."""
+    if not t[0] <= edge_s - lead_s and edge_s + after_s <= t[-1]:
+        raise MeasurementError("kick window outside the record")
+    lead = np.linspace(edge_s - lead_s, edge_s - gap_s, 11)
+    slope, intercept = line_fit(lead - edge_s, value_at(t, v, lead))
+    return float((value_at(t, v, edge_s + after_s)[0] - (intercept + slope * after_s)) * 1e3)
+
+
+def mean_between(t, v, t0_s, t1_s):
+    """Mean of v over a window, from the samples in it and both ends interpolated."""
+    if not t[0] <= t0_s < t1_s <= t[-1]:
+        raise MeasurementError("averaging window outside the record")
+    grid = np.concatenate(([t0_s], t[(t > t0_s) & (t < t1_s)], [t1_s]))
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (t1_s - t0_s))
+
+
+def dac_figures(steps):
+    """Figures of a binary-weighted DAC from the steps it gave at code 0, at each bit alone and at
+    the full code (a dict of code to step). Each bit's weight is its step less code 0's, the LSB is
+    the weights' sum over the full code, and the DNL of every code comes from the weights."""
+    if 0 not in steps or len(steps) < 3:
+        raise MeasurementError("a DAC needs its code 0, its bits and its full code measured")
+    full = max(steps)
+    bits = full.bit_length()
+    if full != 2 ** bits - 1 or sorted(steps) != sorted({0, full} | {1 << bit for bit in range(bits)}):
+        raise MeasurementError(f"DAC codes {sorted(steps)} are not code 0, every bit and the full code")
+    weights = np.array([steps[1 << bit] - steps[0] for bit in range(bits)])
+    levels = np.array([sum(weights[bit] for bit in range(bits) if code >> bit & 1) for code in range(full + 1)])
+    lsb = levels[-1] / full
+    if lsb == 0:
+        raise MeasurementError("the DAC's bits sum to nothing")
+    dnl = np.diff(levels) / lsb - 1.0
+    return {"lsb": float(lsb), "range": float(steps[full] - steps[0]),
+            "dnl_lsb": float(np.max(np.abs(dnl))), "monotonic": int(np.all(np.diff(levels) * lsb > 0)),
+            "full_against_bits_lsb": float((steps[full] - steps[0] - levels[-1]) / lsb)}
+
+
+def code_step_fit(groups, intervals_ns, readings, codes):
+    """The reading added by one code step, fitted together with one line a group (a range): the
+    readings are modelled as a line of the interval in each group plus step times the code."""
+    groups, codes = np.asarray(groups), np.asarray(codes, dtype=float)
+    intervals_ns, readings = np.asarray(intervals_ns, dtype=float), np.asarray(readings, dtype=float)
+    if not groups.size == codes.size == intervals_ns.size == readings.size:
+        raise MeasurementError("code fit needs a group, an interval, a reading and a code for each point")
+    names = sorted(set(groups.tolist()))
+    columns = [codes]
+    for name in names:
+        inside = (groups == name).astype(float)
+        if np.sum(inside) < 2 or np.ptp(intervals_ns[groups == name]) == 0:
+            raise MeasurementError(f"code fit needs two or more distinct intervals in group {name}")
+        columns += [inside, inside * intervals_ns]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("code fit cannot tell the codes from the lines")
+    return float(np.linalg.lstsq(matrix, readings, rcond=None)[0][0])

@@ -38,6 +38,7 @@ class Params:
     offset_ns: dict
     first_write_v: dict
     pedestal_v: float
+    trim_lsb_v: float
     read_gain: float
     read_offset_v: float
     clr_ns: dict
@@ -51,7 +52,8 @@ class Params:
     def design(cls):
         """Nominal values from the design, for benches that have no block runs: 2 uA units, 14 in
         range 1 and 8 in range 2, 2.0 pF of cap_cmim plus 0.12 pF of drawn wiring on each hold node,
-        the window that CLR ends, and the budgets for leakage and follower noise. The sequencer
+        the window that CLR ends, a trim code of 0.72 fF switched by 1.2 V, and the budgets for
+        leakage and follower noise. The sequencer
         raises CLR 22.5 or 37.5 ns after the clock edge that launches START, and START follows that
         edge by 0.5 ns, so a window without STOP lasts 22.0 or 37.0 ns."""
         hold = 2.12e-12
@@ -59,7 +61,7 @@ class Params:
                    current_a={1: [28e-6, 28e-6], 2: [16e-6, 16e-6]},
                    capacitance_f={1: [hold, hold], 2: [hold, hold]},
                    channel_f=[hold] * CHANNELS, offset_ns={1: 0.0, 2: 0.0}, first_write_v={1: 0.0, 2: 0.0},
-                   pedestal_v=0.0, read_gain=0.98, read_offset_v=0.0, clr_ns={1: 22.0, 2: 37.0}, leakage_a=2e-9,
+                   pedestal_v=0.0, trim_lsb_v=1.2 * 0.72e-15 / hold, read_gain=0.98, read_offset_v=0.0, clr_ns={1: 22.0, 2: 37.0}, leakage_a=2e-9,
                    noise_frequency_hz=[], noise_current_a={1: [], 2: []}, follower_noise_v=60e-6,
                    source="design values, no simulation")
 
@@ -131,8 +133,9 @@ class Params:
             numbers(f"clr_ns[{range_}]", [by_range("clr_ns", self.clr_ns)[range_]], 1, True)
         numbers("channel_f", self.channel_f, CHANNELS, True)
         numbers("vdd_v, read_gain", [self.vdd_v, self.read_gain], 2, True)
-        numbers("temp_c, pedestal_v, read_offset_v, leakage_a, follower_noise_v",
-                [self.temp_c, self.pedestal_v, self.read_offset_v, self.leakage_a, self.follower_noise_v], 5)
+        numbers("temp_c, pedestal_v, trim_lsb_v, read_offset_v, leakage_a, follower_noise_v",
+                [self.temp_c, self.pedestal_v, self.trim_lsb_v, self.read_offset_v, self.leakage_a,
+                 self.follower_noise_v], 6)
         frequency = numbers("noise_frequency_hz", self.noise_frequency_hz)
         if np.any(np.diff(frequency) <= 0):
             raise ModelError("noise_frequency_hz must rise")
@@ -211,11 +214,14 @@ def hold_discharge_v(params, range_, interval_ns, channel=0):
     return float(result) if result.ndim == 0 else result
 
 
-def out_reading_v(params, range_, interval_ns, channel=0, first=False):
+def out_reading_v(params, range_, interval_ns, channel=0, first=False, code=0):
     """Reset reading minus signal reading at OUT. The read bus shares charge with the hold node and
     the follower scales the difference; read_offset_v is the reading of a node at VDD. The first
-    write after a range change, one slot after the range leg switched, takes first_write_v more."""
-    discharge = hold_discharge_v(params, range_, interval_ns, channel)
+    write after a range change, one slot after the range leg switched, takes first_write_v more.
+    The channel's trim code lowers the node by trim_lsb_v a code before the window opens."""
+    if not 0 <= code <= 31 or int(code) != code:
+        raise ModelError(f"trim code {code!r} is not 0 to 31")
+    discharge = hold_discharge_v(params, range_, interval_ns, channel) + code * params.trim_lsb_v
     if first:
         discharge = discharge + params.first_write_v[range_]
     return params.read_offset_v + params.read_gain * (discharge - params.pedestal_v)

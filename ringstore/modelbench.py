@@ -11,7 +11,7 @@ import numpy as np
 
 from ringstore import measure, model
 from ringstore.model import RANGES
-from ringstore.schedule import SLOT_NS, START_NS, Sequence, readout
+from ringstore.schedule import SLOT_NS, START_NS, TRIM_FULL_CODE, Sequence, readout
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -39,7 +39,8 @@ class SimulationError(RuntimeError):
 class Runner:
     """Renders the decks of benches/model into the run folder and runs them one at a time."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, decks=DECKS):
+        self.decks = Path(decks)
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.names = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
@@ -48,13 +49,13 @@ class Runner:
         top_level(TOP_LEVEL, self.folder / "top.spice")
         check_single_definitions([netlist, self.folder / "top.spice", stdcells()])
 
-    def run(self, name, stimulus=None):
+    def run(self, name, stimulus=None, deck_name=None):
         names = dict(self.names, STIM=str(self.folder / f"{name}_stim.spice"))
         if stimulus is not None:
             (self.folder / f"{name}_stim.spice").write_text(stimulus.spice())
             (self.folder / f"{name}.json").write_text(json.dumps(stimulus.record(), indent=1) + "\n")
         deck = self.folder / f"{name}.sp"
-        deck.write_text(render((DECKS / f"{name}.sp").read_text(), names))
+        deck.write_text(render((self.decks / f"{deck_name or name}.sp").read_text(), names))
         log = self.folder / f"{name}.log"
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
@@ -111,10 +112,17 @@ def read_sequence():
     return seq
 
 
+# channels whose slots without START step the trim at code 0 and at the full code
+TRIM_CHANNELS = {4: 0, 5: TRIM_FULL_CODE}
+
+
 def write_sequence():
     """In each range the first write after the range change, given up, then the same channel and
-    interval again and a longer write on the next channel: channels 0 and 1, then 2 and 3."""
+    interval again and a longer write on the next channel: channels 0 and 1, then 2 and 3. Then two
+    slots without START on channels 4 and 5, which hold code 0 and the full trim code."""
     seq = Sequence()
+    for channel, code in TRIM_CHANNELS.items():
+        seq.set_code(channel, code, from_start=True)
     for range_ in RANGES:
         channel = 2 * (range_ - 1)
         seq.set_range(range_)
@@ -122,6 +130,8 @@ def write_sequence():
         seq.precharge(channel)
         for number, interval in enumerate(SHORT_NS):
             seq.write(channel + number, interval)
+    for channel in TRIM_CHANNELS:
+        seq.write(channel, None, start=False)
     seq.wait(SLOT_NS)
     return seq
 
@@ -259,7 +269,7 @@ def write_offsets(folder, record, vdd):
     columns = measure.load_columns(Path(folder) / "write.dat")
     t = columns["time"]
     by_range, pedestals = {}, []
-    for write in record["writes"]:
+    for write in (w for w in record["writes"] if w["channel"] not in TRIM_CHANNELS):
         hold = columns.get(f"v(xdut.h{write['channel']})")
         if hold is None:
             raise measure.MeasurementError(f"write.dat has no hold node {write['channel']}")
@@ -278,6 +288,22 @@ def write_offsets(folder, record, vdd):
         offsets[range_] = -intercept / slope
         first[range_] = points[0][1] - points[1][1]
     return offsets, first, float(np.mean(pedestals))
+
+
+def trim_lsb_v(folder, record):
+    """One trim code's step at the hold node: the level 0.5 ns before START with the full code
+    against the level with code 0, over the full code."""
+    columns = measure.load_columns(Path(folder) / "write.dat")
+    t = columns["time"]
+    levels = {}
+    for write in (w for w in record["writes"] if w["channel"] in TRIM_CHANNELS):
+        hold = columns.get(f"v(xdut.h{write['channel']})")
+        if hold is None:
+            raise measure.MeasurementError(f"write.dat has no hold node {write['channel']}")
+        levels[write["code"]] = measure.value_at(t, hold, (write["slot_ns"] + START_NS - 0.5) * NS)[0]
+    if sorted(levels) != sorted(TRIM_CHANNELS.values()):
+        raise measure.MeasurementError("the trim step needs a slot at code 0 and one at the full code")
+    return float((levels[0] - levels[TRIM_FULL_CODE]) / TRIM_FULL_CODE)
 
 
 def noise_spectra(folder):
@@ -310,6 +336,7 @@ def block_params(runner, corner):
     seq = write_sequence()
     runner.run("write", seq)
     offsets, first, pedestal = write_offsets(folder, seq.record(), corner["vdd"])
+    trim = trim_lsb_v(folder, seq.record())
 
     runner.run("noise")
     frequency, noise, follower = noise_spectra(folder)
@@ -318,7 +345,7 @@ def block_params(runner, corner):
         vdd_v=corner["vdd"], temp_c=corner["temp"], drop_v=drop_v.tolist(),
         current_a={range_: current[range_].tolist() for range_ in RANGES},
         capacitance_f={range_: tables[range_].tolist() for range_ in RANGES},
-        channel_f=channels, offset_ns=offsets, first_write_v=first, pedestal_v=pedestal, read_gain=gain,
+        channel_f=channels, offset_ns=offsets, first_write_v=first, pedestal_v=pedestal, trim_lsb_v=trim, read_gain=gain,
         read_offset_v=read_offset, clr_ns=model.Params.design().clr_ns, leakage_a=leakage,
         noise_frequency_hz=frequency.tolist(), noise_current_a={r: noise[r].tolist() for r in RANGES},
         follower_noise_v=follower, source=f"block runs at {corner['name']}")
@@ -369,6 +396,7 @@ def model_figures(params, folder):
     figures["read_gain"] = params.read_gain
     figures["read_offset_mv"] = params.read_offset_v * 1e3
     figures["pedestal_mv"] = params.pedestal_v * 1e3
+    figures["trim_lsb_mv"] = params.trim_lsb_v * 1e3
     figures["droop_mv"] = model.droop_v(params) * 1e3
     return figures
 

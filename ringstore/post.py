@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ringstore import devicev, measure
-from ringstore.schedule import CLR_AFTER_START_NS, START_NS
+from ringstore.schedule import CLR_AFTER_START_NS, PRE_FALL_NS, SLOT_NS, START_NS
 
 NS = 1e-9
 
@@ -45,6 +45,11 @@ def by_range(reads, values):
 
 WSEL = [f"v(s_wsel{k})" for k in range(8)]
 RSEL = [f"v(s_rsel{k})" for k in range(8)]
+TRIM = [[f"v(trim{k}_{bit})" for bit in range(5)] for k in range(8)]
+
+
+def trim_code(columns, channel, when, threshold):
+    return sum(1 << bit for bit in measure.high_lines(columns, TRIM[channel], when, threshold))
 
 
 def sequencer_writes(columns, record, threshold):
@@ -62,7 +67,8 @@ def sequencer_writes(columns, record, threshold):
             continue
         range_ = 2 if measure.value_at(t, columns["v(s_range)"], when)[0] > threshold else 1
         writes.append({"channel": selected[0], "range": range_, "interval_ns": crossing["interval_ns"],
-                       "start_ns": crossing["start_ns"]})
+                       "start_ns": crossing["start_ns"],
+                       "code": trim_code(columns, selected[0], when, threshold)})
     return writes, errors
 
 
@@ -111,7 +117,7 @@ def whole(columns, record):
         raise measure.MeasurementError("whole: no reading")
     figures["reset_drift_mv"] = max(read["reset_drift_mv"] for read in reads)
     seen = set()
-    groups = {}
+    kept = []
     for read in reads:
         write = read["write"]
         key = (write["channel"], write["start_ns"])
@@ -119,10 +125,22 @@ def whole(columns, record):
             figures["logic_errors"] += 1
             continue
         seen.add(key)
+        kept.append(read)
         figures[f"r{write['range']}_ch{write['channel']}_mv"] = read["value"] * 1e3
+        figures[f"r{write['range']}_ch{write['channel']}_code"] = write["code"]
+    # Each channel's trim code adds its offset to the reading. The back-end takes it off again with
+    # the step of one code, fitted here with the two range lines.
+    step = 0.0
+    if any(read["write"]["code"] for read in kept):
+        step = measure.code_step_fit(*zip(*((r["write"]["range"], r["write"]["interval_ns"], r["value"],
+                                              r["write"]["code"]) for r in kept)))
+    figures["trim_step_mv"] = step * 1e3
+    groups = {}
+    for read in kept:
+        write = read["write"]
         groups.setdefault(write["range"], ([], []))
         groups[write["range"]][0].append(write["interval_ns"])
-        groups[write["range"]][1].append(read["value"])
+        groups[write["range"]][1].append(read["value"] - step * write["code"])
     for range_, (intervals, values) in sorted(groups.items()):
         design = HOLD_SLOPE_MV_NS[range_] * 1e-3 * READ_GAIN
         figures["channels_ok"] += measure.channels_ok(intervals, values, design)
@@ -277,6 +295,38 @@ def supply(columns, record):
     return figures
 
 
+# The sequencer drops PRE 5.1 ns before START, and the plates must have settled 2 ns before START.
+TRIM_SETTLE_BY_NS = 3.0
+TRIM_SETTLED_NS = (18.0, 20.0)
+TRIM_BEFORE_NS = 0.2
+
+
+def trim(columns, record):
+    """The DAC of channel 0 at the hold node: the step of each code when PRE falls (node before the
+    edge against the settled node after it), the figures of the bank from those steps, how far the
+    node still was from settled when START may come against code 0 (which holds what the precharge
+    switch and the leakage do alone), and the kicks that each change of channel 0's plates gives
+    channel 1, which holds a result."""
+    t, node, held = columns["time"], columns["v(xdut.h0)"], columns["v(xdut.h1)"]
+    steps, unsettled, kicks = {}, {}, {}
+    for write in (w for w in record["writes"] if w["channel"] == 0):
+        fall = (write["slot_ns"] + PRE_FALL_NS) * NS
+        rise = (write["slot_ns"] + SLOT_NS) * NS
+        before = measure.value_at(t, node, fall - TRIM_BEFORE_NS * NS)[0]
+        settled = measure.mean_between(t, node, *(fall + x * NS for x in TRIM_SETTLED_NS))
+        steps[write["code"]] = (before - settled) * 1e3
+        unsettled[write["code"]] = (measure.value_at(t, node, fall + TRIM_SETTLE_BY_NS * NS)[0] - settled) * 1e3
+        kicks[write["code"]] = max(abs(measure.kick_mv(t, held, edge)) for edge in (fall, rise))
+    bank = measure.dac_figures(steps)
+    full = max(steps)
+    figures = {f"step_code{code}_mv": step for code, step in sorted(steps.items())}
+    figures.update({"lsb_mv": bank["lsb"], "range_mv": bank["range"], "dnl_lsb": bank["dnl_lsb"],
+                    "monotonic": bank["monotonic"], "full_against_bits_lsb": bank["full_against_bits_lsb"],
+                    "unsettled_mv": max(abs(value - unsettled[0]) for value in unsettled.values()),
+                    "xtalk_mv": kicks[full], "xtalk_code0_mv": kicks[0]})
+    return figures
+
+
 HOLD_FARAD = 2.0e-12
 FULL_SCALE_S = {1: 20e-9, 2: 35e-9}
 
@@ -305,7 +355,7 @@ def noise(folder):
 
 FIGURES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
            "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
-           "overlap": overlap, "noise": None}
+           "overlap": overlap, "trim": trim, "noise": None}
 
 
 def main(argv):

@@ -34,10 +34,14 @@ REN_FALL_NS = 5.0
 RANGE_BEFORE_START_NS = 5.0
 RANGE_QUIET_SLOTS = 2
 
+TRIM_BITS = 5
+TRIM_FULL_CODE = 2 ** TRIM_BITS - 1
+
 LINES = (["RANGE", "START", "STOP", "CLR", "RRST", "REN"]
          + [f"PRE{k}" for k in range(8)]
          + [f"WSEL{k}" for k in range(8)]
-         + [f"RSEL{k}" for k in range(8)])
+         + [f"RSEL{k}" for k in range(8)]
+         + [f"TRIM{k}_{bit}" for k in range(8) for bit in range(TRIM_BITS)])
 
 # the sequencer's idle state: every PRE and CLR high, RRST holding the bus, REN low
 DEFAULT_HIGH = {"CLR", "RRST"} | {f"PRE{k}" for k in range(8)}
@@ -45,6 +49,26 @@ DEFAULT_HIGH = {"CLR", "RRST"} | {f"PRE{k}" for k in range(8)}
 
 class SequenceError(ValueError):
     pass
+
+
+def trim_drivers(edges, pwl):
+    """Kit buffers for the trim lines. A line that moves gets its own buffer and PWL source. Lines
+    that hold one level through the whole bench share one buffer for that level, joined to it by
+    zero-volt sources, which saves 32 to 40 buffers' worth of solver work in most benches."""
+    lines, shared = [], set()
+    for line, (initial, changes) in edges.items():
+        pin = line
+        if changes:
+            lines.append(pwl(line, f"s_{line.lower()}"))
+            lines.append(f"xb_{line.lower()} {pin} s_{line.lower()} vdrv 0 sg13g2_buf_1")
+        else:
+            level = "high" if initial else "low"
+            shared.add(level)
+            lines.append(f"v{line.lower()} {pin} trim_{level} 0")
+    for level in sorted(shared):
+        lines.append(f"vtrim_{level}_in s_trim_{level} 0 {'{vdd}' if level == 'high' else 0}")
+        lines.append(f"xb_trim_{level} trim_{level} s_trim_{level} vdrv 0 sg13g2_buf_1")
+    return lines
 
 
 class Sequence:
@@ -65,6 +89,7 @@ class Sequence:
         self.marks = {}
         self.params = {}
         self.reading = False
+        self.codes = [0] * 8
 
     def set(self, line, t, level):
         self.order += 1
@@ -89,6 +114,18 @@ class Sequence:
         self.set("REN", self.now, 0)
         self.reading = False
 
+    def set_code(self, channel, code, from_start=False):
+        """A trim code moves only while its channel precharges, as the sequencer moves it; from_start
+        holds it from t = 0, as a code loaded before the bench."""
+        if not 0 <= code <= TRIM_FULL_CODE:
+            raise SequenceError(f"trim code {code} out of range")
+        when = 0.0 if from_start else self.now
+        if not self.level(f"PRE{channel}", when) or from_start and self.writes:
+            raise SequenceError(f"trim code of channel {channel} moved at {when} ns while it holds")
+        for bit in range(TRIM_BITS):
+            self.set(f"TRIM{channel}_{bit}", when, (code >> bit) & 1)
+        self.codes[channel] = code
+
     def set_range(self, value):
         """RANGE moves at the edge -1 of a slot without a write, and the next slot has no write
         either, so the next START comes 105 ns later, as the sequencer makes it."""
@@ -111,7 +148,7 @@ class Sequence:
                 stop = t + START_NS + interval_ns
                 self.pulse("STOP", stop, stop + PULSE_NS)
         self.writes.append({"channel": channel, "interval_ns": interval_ns if start else 0.0,
-                            "range": self.range, "slot_ns": t})
+                            "range": self.range, "slot_ns": t, "code": self.codes[channel]})
         self.now += SLOT_NS
 
     def precharge(self, channel, length_ns=SLOT_NS):
@@ -168,7 +205,9 @@ class Sequence:
         return f"V{line.lower()} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
 
     def spice(self):
-        lines = [self.pwl(line, f"s_{line.lower()}") for line in LINES]
+        lines = [self.pwl(line, f"s_{line.lower()}") for line in LINES if not line.startswith("TRIM")]
+        lines += trim_drivers({line: self.edges(line) for line in LINES if line.startswith("TRIM")},
+                              self.pwl)
         lines.append(f".param tstop={self.now:.1f}n")
         lines += [f".param {name}={value:.6g}" for name, value in self.params.items()]
         return "\n".join(lines) + "\n"
@@ -206,7 +245,14 @@ REN_LEAD_PERIODS = 20
 READ_PERIODS = 22
 SLOT_PERIODS = 10
 
-BENCH_LINES = ["RST_N", "BX", "RUN", "RANGE_SEL", "READ_REQ", "START", "STOP"]
+BENCH_LINES = ["RST_N", "BX", "RUN", "RANGE_SEL", "READ_REQ", "START", "STOP",
+               "TRIM_RST_N", "TRIM_LOAD", "TRIM_DATA"]
+
+# trim codes loaded before the first write, and a second set loaded while range 2 writes; every bit
+# is set in some channel and cleared in another
+WHOLE_CODES = ([19, 4, 27, 10, 0, 31, 8, 13], [8, 31, 2, 21, 14, 0, 25, 6])
+TRIM_LOAD_EDGE = 4
+TRIM_RELEASE_NS = 10.0
 
 
 def readout_slots(results):
@@ -221,6 +267,7 @@ class BenchDrive:
     def __init__(self):
         self.events = {line: [(0.0, 0)] for line in BENCH_LINES}
         self.crossings = []
+        self.loads = []
 
     def set(self, line, t, level):
         self.events[line].append((t, level))
@@ -241,6 +288,20 @@ class BenchDrive:
             self.pulse("READ_REQ", start + REQUEST_IN_SLOT_NS, start + REQUEST_IN_SLOT_NS + 2 * CLOCK_NS)
         self.crossings.append({"start_ns": start, "interval_ns": interval_ns})
         return start
+
+    def load_trim(self, codes, edge):
+        """TRIM_LOAD high over 40 clock edges from the given one on, with TRIM_DATA changing just after
+        each edge, so each rising edge takes one bit."""
+        from ringstore.seqcheck import trim_stream
+
+        t0 = CLOCK_FIRST_RISE_NS + CLOCK_NS * edge + BX_AFTER_EDGE_NS
+        bits = trim_stream(codes)
+        self.set("TRIM_LOAD", t0, 1)
+        for number, bit in enumerate(bits):
+            self.set("TRIM_DATA", t0 + CLOCK_NS * number, bit)
+        self.set("TRIM_LOAD", t0 + CLOCK_NS * len(bits), 0)
+        self.set("TRIM_DATA", t0 + CLOCK_NS * len(bits), 0)
+        self.loads.append({"codes": list(codes), "from_ns": t0, "to_ns": t0 + CLOCK_NS * len(bits)})
 
     @property
     def now(self):
@@ -273,11 +334,14 @@ class BenchDrive:
         for line in BENCH_LINES:
             node = f"s_{line.lower()}" if line in ("START", "STOP") else line.lower()
             lines.append(self.pwl(line, node))
+        # the sequencer's code lines, from the co-simulation's bridges
+        lines += [f"xb_trim{k}_{bit} TRIM{k}_{bit} s_trim{k}_{bit} vdrv 0 sg13g2_buf_1"
+                  for k in range(8) for bit in range(TRIM_BITS)]
         lines.append(f".param tstop={self.now:.1f}n")
         return "\n".join(lines) + "\n"
 
     def record(self):
-        return {"stop_ns": self.now, "crossings": self.crossings}
+        return {"stop_ns": self.now, "crossings": self.crossings, "loads": self.loads}
 
 
 def whole():
@@ -287,13 +351,19 @@ def whole():
     before it writes. START and STOP keep coming while the sequencer reads, and CLR must hold the IP
     off."""
     bench = BenchDrive()
+    bench.set("TRIM_RST_N", TRIM_RELEASE_NS, 1)
     bench.set("RST_N", RESET_RELEASE_NS, 1)
-    bench.set("RUN", RESET_RELEASE_NS, 1)
-    # the first BX locks the slot counter, the next edge -1 only takes RANGE and the one after waits
-    for _ in range(3):
-        bench.crossing(IGNORED_INTERVAL_NS)
+    bench.load_trim(WHOLE_CODES[0], TRIM_LOAD_EDGE)
+    # The first BX locks the slot counter, the next edge -1 only takes RANGE and the one after waits.
+    # RUN stays low one slot more, so every channel takes its code before the first write.
+    for number in range(4):
+        start = bench.crossing(IGNORED_INTERVAL_NS)
+        if number == 3:
+            bench.set("RUN", start + REQUEST_IN_SLOT_NS, 1)
     for range_, intervals in ((1, WHOLE_R1_NS), (2, WHOLE_R2_NS)):
         for half in (0, 1):
+            if range_ == 2 and half == 0:
+                bench.load_trim(WHOLE_CODES[1], int((bench.now - CLOCK_FIRST_RISE_NS) / CLOCK_NS))
             burst = intervals[4 * half:4 * half + 4]
             for number, interval in enumerate(burst):
                 bench.crossing(interval, request=number == len(burst) - 1)
@@ -378,8 +448,11 @@ def droop():
 
 
 def xtalk():
-    """Channel 0 held while the other seven are written at full scale, with the read path idle."""
+    """Channel 0 held while the other seven are written at full scale, with the read path idle. The
+    seven carry the full trim code, so their plates step at every write too."""
     seq = Sequence()
+    for channel in range(1, 8):
+        seq.set_code(channel, TRIM_FULL_CODE, from_start=True)
     seq.set_range(1)
     seq.write(0, 10.0)
     seq.mark("held_from")
@@ -409,6 +482,8 @@ def power():
     """Continuous writing in range 1 at full scale, PRE_k covering slot k-1, with the buffer on and
     the bus held, REN raised a whole lead before the window."""
     seq = Sequence()
+    for channel in range(8):
+        seq.set_code(channel, TRIM_FULL_CODE, from_start=True)
     seq.set_range(1)
     seq.begin_readout()
     for slot in range(10):
@@ -457,6 +532,30 @@ def rangestep():
     return seq
 
 
+# the trim bench: each bit alone and the full code on channel 0, one slot each, and the code set
+# halfway through the precharge before it, as the sequencer sets it
+TRIM_CODES = (0, 1, 2, 4, 8, 16, TRIM_FULL_CODE)
+TRIM_HELD_NS = 10.0
+TRIM_PRECHARGE_NS = 100.0
+
+
+def trim():
+    """Channel 0 steps its plates with each code in turn in a slot without START, while channel 1
+    holds a result with its own plates down."""
+    seq = Sequence()
+    seq.set_code(1, TRIM_FULL_CODE, from_start=True)
+    seq.set_range(1)
+    seq.write(1, TRIM_HELD_NS)
+    for code in TRIM_CODES:
+        seq.wait(TRIM_PRECHARGE_NS / 2)
+        seq.set_code(0, code)
+        seq.wait(TRIM_PRECHARGE_NS / 2)
+        seq.write(0, None, start=False)
+        seq.precharge(0, 0.0)
+    seq.wait(TRIM_PRECHARGE_NS)
+    return seq
+
+
 SUPPLY_STEP_V = 0.01
 # two intervals a range, each read once before the step and once after: the pairs give the slope at OUT
 SUPPLY_NS = {1: (10.0, 20.0), 2: (15.0, 35.0)}
@@ -481,7 +580,7 @@ def supply():
 
 BENCHES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
            "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
-           "overlap": overlap}
+           "overlap": overlap, "trim": trim}
 
 
 def main(folder):

@@ -262,3 +262,73 @@ def test_high_lines_names_only_the_lines_above_the_threshold():
         measure.high_lines(columns, ["a", "b"], 5.0, 0.6)
     with pytest.raises(KeyError):
         measure.high_lines(columns, ["a", "c"], 1.0, 0.6)
+
+
+BINARY_MV = {0: 0.05, 1: 0.45, 2: 0.85, 4: 1.65, 8: 3.25, 16: 6.45, 31: 12.45}
+
+
+def test_dac_figures_of_an_exact_binary_bank():
+    figures = measure.dac_figures(BINARY_MV)
+    assert figures["lsb"] == pytest.approx(0.4)
+    assert figures["range"] == pytest.approx(12.4)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["monotonic"] == 1
+    assert figures["full_against_bits_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dac_figures_see_a_short_top_bit_at_the_major_carry():
+    steps = dict(BINARY_MV)
+    steps[16] = 0.05 + 6.0
+    figures = measure.dac_figures(steps)
+    # 15 and 16 give the same level: a missing code, DNL -1
+    assert figures["lsb"] == pytest.approx(12.0 / 31)
+    assert figures["dnl_lsb"] == pytest.approx(1.0)
+    assert figures["monotonic"] == 0
+
+
+def test_dac_figures_keep_the_sign_of_a_bank_that_moves_the_wrong_way():
+    figures = measure.dac_figures({code: -step for code, step in BINARY_MV.items()})
+    assert figures["lsb"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("codes", [(0, 1, 2, 4, 8, 16), (0, 1, 2, 4, 16, 31), (1, 2, 4, 8, 16, 31), (0, 1, 2, 4, 8, 30)])
+def test_dac_figures_need_code_zero_every_bit_and_the_full_code(codes):
+    with pytest.raises(measure.MeasurementError):
+        measure.dac_figures({code: BINARY_MV.get(code, 1.0) for code in codes})
+
+
+def test_kick_takes_the_step_off_a_steady_leak():
+    t = np.linspace(0.0, 100e-9, 10001)
+    leak = 1.0 - 1e3 * t
+    for step in (0.1e-3, -0.1e-3):
+        v = leak + step * (t > 50e-9)
+        assert measure.kick_mv(t, v, 50e-9) == pytest.approx(step * 1e3, abs=1e-6)
+    assert measure.kick_mv(t, leak, 50e-9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.kick_mv(t, leak, 5e-9)
+
+
+def test_mean_between_of_a_ramp_is_its_middle():
+    t = np.linspace(0.0, 10.0, 11)
+    assert measure.mean_between(t, 2.0 * t, 2.5, 7.5) == pytest.approx(10.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_between(t, t, 5.0, 12.0)
+
+
+def test_code_step_fit_finds_the_step_beside_two_lines():
+    intervals = [5.0, 10.0, 15.0, 20.0, 5.0, 15.0, 25.0, 35.0]
+    groups = [1, 1, 1, 1, 2, 2, 2, 2]
+    codes = [3, 0, 17, 31, 9, 2, 0, 24]
+    slopes = {1: 13.7e-3, 2: 7.8e-3}
+    readings = [0.006 + slopes[g] * x + 0.4e-3 * c for g, x, c in zip(groups, intervals, codes)]
+    assert measure.code_step_fit(groups, intervals, readings, codes) == pytest.approx(0.4e-3, rel=1e-9)
+    flipped = [0.006 + slopes[g] * x - 0.4e-3 * c for g, x, c in zip(groups, intervals, codes)]
+    assert measure.code_step_fit(groups, intervals, flipped, codes) == pytest.approx(-0.4e-3, rel=1e-9)
+
+
+def test_code_step_fit_refuses_codes_it_cannot_tell_from_the_lines():
+    intervals = [5.0, 10.0, 15.0, 20.0]
+    with pytest.raises(measure.MeasurementError):
+        measure.code_step_fit([1] * 4, intervals, [0.1, 0.2, 0.3, 0.4], [7] * 4)
+    with pytest.raises(measure.MeasurementError):
+        measure.code_step_fit([1] * 4, intervals, [0.1, 0.2, 0.3], [1, 2, 3, 4])

@@ -408,3 +408,29 @@ def test_records_list_a_failed_corner_and_fail(tmp_path):
     rows = (tmp_path / "runs" / "model_transfer.csv").read_text().splitlines()
     assert len(rows) == 2 + 151 + 301 and rows[2].startswith("tt,1,5.0,")
     assert (doc / "model_transfer.png").exists() and (doc / "model_dnl.png").exists()
+
+
+def test_trim_code_adds_its_steps_through_the_read_gain():
+    params = flat(trim_lsb_v=0.4e-3, read_gain=0.98)
+    plain = model.out_reading_v(params, 1, 10.0)
+    assert model.out_reading_v(params, 1, 10.0, code=10) - plain == pytest.approx(10 * 0.4e-3 * 0.98)
+    for code in (-1, 32, 2.5):
+        with pytest.raises(model.ModelError):
+            model.out_reading_v(params, 1, 10.0, code=code)
+
+
+def test_trim_step_from_the_full_code_against_code_zero(tmp_path):
+    record = modelbench.write_sequence().record()
+    t = np.arange(0.0, record["stop_ns"] + 1.0, 0.1) * NS
+    vdd = 1.2
+    columns = {"time": t}
+    for write in record["writes"]:
+        name = f"v(xdut.h{write['channel']})"
+        columns.setdefault(name, np.full(t.size, vdd))
+        after_pre = t >= (write["slot_ns"] + 6.0) * NS
+        columns[name] = np.where(after_pre, vdd - 0.05e-3 - write["code"] * 0.41e-3, columns[name])
+    write_dat(tmp_path / "write.dat", columns)
+    assert modelbench.trim_lsb_v(tmp_path, record) == pytest.approx(0.41e-3)
+    record["writes"] = [w for w in record["writes"] if w["code"] == 0]
+    with pytest.raises(measure.MeasurementError):
+        modelbench.trim_lsb_v(tmp_path, record)

@@ -22,23 +22,28 @@ def ideal(write):
     return 0.01 + slope * write["interval_ns"]
 
 
-def cosim_waveform(record, reading_of, read_twice=False):
+def cosim_waveform(record, reading_of, read_twice=False, codes=(0,) * 8, code_step_v=0.0):
     """The sequencer's lines and OUT for the whole bench as the sequencer should drive them: after the
-    first three crossings, bursts of four writes, each followed by eleven slots holding four reads, and two
-    more slots before range 2, one with RUN low where RANGE moves and one the sequencer waits."""
+    first four crossings, bursts of four writes, each followed by eleven slots holding four reads, and two
+    more slots before range 2, one with RUN low where RANGE moves and one the sequencer waits. Each
+    channel holds its trim code throughout, which adds code_step_v a code to its reading."""
     step = 0.5 * NS
     t = np.arange(0.0, record["stop_ns"] * NS, step)
     columns = {"time": t, "v(out)": np.full(t.size, 2.2)}
-    for name in ["v(s_clr)", "v(s_range)", "v(s_sample_reset)", "v(s_sample_signal)", "v(s_bx_error)"] + post.WSEL + post.RSEL:
+    trim_lines = [name for lines in post.TRIM for name in lines]
+    for name in ["v(s_clr)", "v(s_range)", "v(s_sample_reset)", "v(s_sample_signal)", "v(s_bx_error)"] + post.WSEL + post.RSEL + trim_lines:
         columns[name] = np.zeros(t.size)
     columns["v(s_clr)"][:] = 1.2
+    for channel, code in enumerate(codes):
+        for bit in range(5):
+            columns[post.TRIM[channel][bit]][:] = 1.2 * (code >> bit & 1)
 
     def high(name, t0_ns, t1_ns, level=1.2):
         columns[name][(t >= t0_ns * NS) & (t < t1_ns * NS)] = level
 
     crossings = record["crossings"]
     writes = []
-    for block, first in enumerate((3, 18, 35, 50)):
+    for block, first in enumerate((4, 19, 36, 51)):
         for number in range(4):
             crossing = crossings[first + number]
             start = crossing["start_ns"]
@@ -56,7 +61,7 @@ def cosim_waveform(record, reading_of, read_twice=False):
             high("v(s_sample_reset)", slot + 50.0, slot + 55.0)
             high(post.RSEL[write["channel"]], slot + 55.0, slot + 105.0)
             high("v(s_sample_signal)", slot + 100.0, slot + 105.0)
-            high("v(out)", slot + 56.0, slot + 110.0, 2.2 - reading_of(write))
+            high("v(out)", slot + 56.0, slot + 110.0, 2.2 - reading_of(write) - codes[write["channel"]] * code_step_v)
     return columns
 
 
@@ -67,6 +72,27 @@ def test_whole_counts_all_sixteen_on_an_ideal_converter():
     assert figures["writes"] == 16 and figures["reads"] == 16 and figures["logic_errors"] == 0
     assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * 0.98)
     assert figures["r2_slope_mv_ns"] == pytest.approx(8.0 * 0.98)
+
+
+def test_whole_takes_each_channels_trim_offset_off_with_the_fitted_code_step():
+    record = schedule.whole().record()
+    codes = (19, 4, 27, 10, 0, 31, 8, 13)
+    figures = post.whole(cosim_waveform(record, ideal, codes=codes, code_step_v=0.4e-3), record)
+    assert figures["channels_ok"] == 16
+    assert figures["trim_step_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["residual_ns"] < 1e-6
+    assert figures["r1_ch2_code"] == 27
+
+
+def test_whole_sees_a_channel_whose_trim_offset_is_not_its_codes():
+    record = schedule.whole().record()
+    codes = (19, 4, 27, 10, 0, 31, 8, 13)
+    columns = cosim_waveform(record, ideal, codes=codes, code_step_v=0.4e-3)
+    # channel 5's lines read code 15 where its plates gave 31: 6.4 mV, 0.47 ns in range 1
+    columns[post.TRIM[5][4]][:] = 0.0
+    figures = post.whole(columns, record)
+    assert figures["residual_ns"] > 0.2
+    assert figures["trim_step_mv"] != pytest.approx(0.4, abs=0.01)
 
 
 def test_whole_residual_is_the_worst_reading_off_its_line_in_either_range():
@@ -403,3 +429,47 @@ def test_noise_takes_the_worse_range_with_ktc_and_follower(tmp_path, monkeypatch
     assert figures["jitter_r1_ns"] == pytest.approx(r1, rel=0.02)
     assert figures["jitter_r2_ns"] == pytest.approx(r2, rel=0.02)
     assert figures["jitter_rms_ns"] == pytest.approx(max(r1, r2), rel=0.02)
+
+
+def trim_columns(record, steps_mv, kick_mv=0.0, tau_ns=0.3):
+    """h0 dropping by each code's step a little after PRE0 falls and clamped again when it rises;
+    h1 leaking at 1 mV/us and kicked by kick_mv at every edge of a full-code slot."""
+    t = np.arange(0.0, record["stop_ns"] * NS, 0.05 * NS)
+    h0 = np.full(t.size, 1.2)
+    h1 = 1.1 - 1e3 * t
+    for write in (w for w in record["writes"] if w["channel"] == 0):
+        fall = (write["slot_ns"] + schedule.PRE_FALL_NS + 0.5) * NS
+        rise = (write["slot_ns"] + schedule.SLOT_NS) * NS
+        inside = (t > fall) & (t < rise)
+        h0[inside] -= steps_mv[write["code"]] * 1e-3 * (1 - np.exp(-(t[inside] - fall) / (tau_ns * NS)))
+        if write["code"] == schedule.TRIM_FULL_CODE:
+            h1 += kick_mv * 1e-3 * ((t > fall) & (t < rise))
+    return {"time": t, "v(xdut.h0)": h0, "v(xdut.h1)": h1}
+
+
+TRIM_STEPS_MV = {0: -0.2, 1: 0.2, 2: 0.6, 4: 1.4, 8: 3.0, 16: 6.2, 31: 12.2}
+
+
+def test_trim_gives_the_lsb_range_and_dnl_of_a_binary_bank():
+    record = schedule.trim().record()
+    figures = post.trim(trim_columns(record, TRIM_STEPS_MV, kick_mv=0.03), record)
+    assert figures["lsb_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["range_mv"] == pytest.approx(12.4, rel=1e-3)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["xtalk_mv"] == pytest.approx(0.03, abs=1e-4)
+    assert figures["xtalk_code0_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["unsettled_mv"] == pytest.approx(12.4 * np.exp(-2.5 / 0.3), rel=0.02)
+
+
+def test_trim_sees_plates_still_moving_when_start_may_come():
+    record = schedule.trim().record()
+    figures = post.trim(trim_columns(record, TRIM_STEPS_MV, tau_ns=1.5), record)
+    # 12.4 mV of the full code times exp(-2.5 / 1.5)
+    assert figures["unsettled_mv"] == pytest.approx(12.4 * np.exp(-2.5 / 1.5), rel=0.02)
+
+
+def test_trim_refuses_a_record_without_every_bit():
+    record = schedule.trim().record()
+    record["writes"] = [w for w in record["writes"] if w["code"] != 4]
+    with pytest.raises(measure.MeasurementError):
+        post.trim(trim_columns(schedule.trim().record(), TRIM_STEPS_MV), record)

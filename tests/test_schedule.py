@@ -174,7 +174,7 @@ def test_whole_gives_bx_one_period_before_each_start_and_a_start_every_slot():
     bench = schedule.whole()
     bx_rises = [t for t, level in bench_edges(bench, "BX") if level]
     starts = [t for t, level in bench_edges(bench, "START") if level]
-    assert len(starts) == len(bench.crossings) == 3 + 4 * (4 + 11) + 2
+    assert len(starts) == len(bench.crossings) == 4 + 4 * (4 + 11) + 2
     for rise, start in zip(bx_rises, starts):
         edge = start - schedule.START_AFTER_BX_NS
         assert rise == pytest.approx(edge - schedule.CLOCK_NS + schedule.BX_AFTER_EDGE_NS)
@@ -204,3 +204,48 @@ def test_whole_clock_rises_every_five_ns_from_two_and_a_half():
     rows = schedule.whole().clock().split("\n")
     assert rows[0] == "0 0s"
     assert rows[1] == "2.5000e-09 1s" and rows[2] == "5.0000e-09 0s" and rows[3] == "7.5000e-09 1s"
+
+
+def test_whole_loads_every_code_before_the_first_write_and_again_while_range_2_writes():
+    bench = schedule.whole()
+    first, second = bench.loads
+    assert first["codes"] == schedule.WHOLE_CODES[0] and second["codes"] == schedule.WHOLE_CODES[1]
+    # the load ends, the next edge marks every channel pending and the one after moves the codes
+    first_write = bench.crossings[4]["start_ns"]
+    assert first["to_ns"] + 2 * schedule.CLOCK_NS < first_write - schedule.CLOCK_NS
+    during = [c["interval_ns"] for c in bench.crossings if second["from_ns"] < c["start_ns"] < second["to_ns"]]
+    assert during == schedule.WHOLE_R2_NS[:4]
+    edges = bench_edges(bench, "TRIM_LOAD")
+    assert [level for _, level in edges] == [1, 0, 1, 0]
+    assert edges[1][0] - edges[0][0] == pytest.approx(40 * schedule.CLOCK_NS)
+
+
+def test_trim_codes_move_only_while_their_channel_precharges():
+    seq = schedule.Sequence()
+    seq.write(0, 10.0)
+    with pytest.raises(schedule.SequenceError):
+        seq.set_code(0, 3)
+    with pytest.raises(schedule.SequenceError):
+        seq.set_code(1, 32)
+    seq.set_code(1, 21)
+    seq.write(1, 10.0)
+    assert seq.writes[-1]["code"] == 21
+    assert [seq.level(f"TRIM1_{bit}", seq.now) for bit in range(5)] == [1, 0, 1, 0, 1]
+
+
+def test_trim_bench_steps_each_bit_and_the_full_code_with_channel_1_held():
+    seq = schedule.trim()
+    codes = [w["code"] for w in seq.writes if w["channel"] == 0]
+    assert codes == [0, 1, 2, 4, 8, 16, 31]
+    assert all(w["interval_ns"] == 0.0 for w in seq.writes if w["channel"] == 0)
+    held_from = [w["slot_ns"] for w in seq.writes if w["channel"] == 1][0]
+    assert not any(level for _, level in seq.edges("PRE1")[1] if _ > held_from)
+
+
+def test_whole_raises_run_after_the_last_slot_edge_before_its_first_write():
+    bench = schedule.whole()
+    run_rise = [t for t, level in bench_edges(bench, "RUN") if level][0]
+    first_write = bench.crossings[4]["start_ns"]
+    edge = first_write - schedule.START_AFTER_BX_NS - schedule.CLOCK_NS
+    # the slot edge before it starts no write, the one of the first write does
+    assert edge - schedule.SLOT_NS < run_rise < edge

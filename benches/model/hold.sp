@@ -28,7 +28,16 @@ vrrst rrst 0 {vdd}
 vrsel7 rsel7 0 0
 xisrc VDD 0 iref range a ibuf isrc
 xsel VDD 0 q qb wsel0 wsel1 wsel2 wsel3 wsel4 wsel5 wsel6 wsel7 0 0 0 0 0 0 0 0
-+ gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 holdarray
++ gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7
++ pre_late0 pre_late1 pre_late2 pre_late3 pre_late4 pre_late5 pre_late6 pre_late7 holdarray
+xtrim0 VDD 0 pre_late0 0 0 0 0 0 h0 trimdac
+xtrim1 VDD 0 pre_late1 0 0 0 0 0 h1 trimdac
+xtrim2 VDD 0 pre_late2 0 0 0 0 0 h2 trimdac
+xtrim3 VDD 0 pre_late3 0 0 0 0 0 h3 trimdac
+xtrim4 VDD 0 pre_late4 0 0 0 0 0 h4 trimdac
+xtrim5 VDD 0 pre_late5 0 0 0 0 0 h5 trimdac
+xtrim6 VDD 0 pre_late6 0 0 0 0 0 h6 trimdac
+xtrim7 VDD 0 pre_late7 0 0 0 0 0 h7 trimdac
 xsw VDD 0 a gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 steer
 xread VDD VDDR 0 VDD rrst 0 0 0 0 0 0 0 rsel7 h0 h1 h2 h3 h4 h5 h6 h7 ibuf out readout
 cpad out 0 2p

@@ -25,7 +25,8 @@ rref VDD iref 10Meg
 xisrc VDD 0 iref range a ibuf isrc
 vibuf VDD ibuf 0
 xsel VDD 0 VDD 0 VDD 0 0 0 0 0 0 0 0 VDD VDD VDD VDD VDD VDD VDD gd g0 g1 g2 g3 g4 g5 g6 g7
-+ h0 h1 h2 h3 h4 h5 h6 h7 holdarray
++ h0 h1 h2 h3 h4 h5 h6 h7
++ pre_late0 pre_late1 pre_late2 pre_late3 pre_late4 pre_late5 pre_late6 pre_late7 holdarray
 xsw VDD 0 a gd g0 g1 g2 g3 g4 g5 g6 g7 h0 h1 h2 h3 h4 h5 h6 h7 steer
 vsense pinned h0 0
 .ends model_write

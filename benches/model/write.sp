@@ -1,4 +1,4 @@
-* ringstore model: two short writes in each range, for the switching offset
+* ringstore model: two short writes in each range, for the switching offset, and the trim step
 * ringstore.modelbench fills in the names that start with $ and writes the stimulus. The whole
 * write path switches here, with its wiring, because the offset comes from the edges of q and qb.
 .include $SIGNOFF_HEADER
@@ -11,10 +11,10 @@
 
 .control
 set num_threads=1
-save v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3)
+save v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3) v(xdut.h4) v(xdut.h5)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata write.dat v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3)
+wrdata write.dat v(xdut.h0) v(xdut.h1) v(xdut.h2) v(xdut.h3) v(xdut.h4) v(xdut.h5)
 .endc
 .end
