@@ -2,7 +2,9 @@
 .include spice/ringstore.spice
 .include benches/fixture.spice
 .include build/stim/droop.spice
-.tran 20p {tstop} 0 0.5n
+* The holds are quiet for microseconds, so the step may grow to 5 ns there: at ff_hot that moved the
+* droop figure by 0.4 uV and ran 3.3 times faster than a 0.5 ns maximum step.
+.tran 20p {tstop} 0 5n
 
 .control
 set num_threads=1

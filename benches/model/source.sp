@@ -34,6 +34,10 @@ vdrop VDD hold 0
 xwrite1 VDD 0 hold model_write
 xwrite2 VDD VDD hold model_write
 
+* KLU's default pivot threshold found the first points of both sweeps singular at ss_cold, and the
+* operating point fell back to a transient one; a larger relative threshold solves them directly.
+.options pivrel=1e-2 pivtol=1e-14
+
 .control
 set num_threads=1
 set wr_singlescale
