@@ -1,4 +1,4 @@
-# Picture of the five drawn leaves side by side
+# Picture of the drawn leaves side by side
 import argparse
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ["isrc", "steer", "rsff", "holdarray", "readout"]
+BLOCKS = ["isrc", "steer", "rsff", "holdarray", "readout", "trimdac"]
 GAP = 5.0
 WIDTH = 1000
 

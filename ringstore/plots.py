@@ -1,7 +1,7 @@
 """Figures for the README from finished signoff runs at tt; writes doc/*.png (generated files).
 
 Usage: python3 -m ringstore.plots [OUTPUT_FOLDER [RUN_FOLDER]]
-RUN_FOLDER holds BENCH/tt for linearity and whole; the default is what `signoff run` leaves.
+RUN_FOLDER holds BENCH/tt for linearity, whole and trim; the default is what `signoff run` leaves.
 """
 
 import json
@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from ringstore import measure
-from ringstore.post import by_range, readings
+from ringstore.post import by_range, readings, trim
 
 RUNS = Path("build/signoff/ringstore/spec")
 NS = 1e-9
@@ -75,6 +75,24 @@ def readout(output):
     figure.savefig(output / "whole_out_tt.png", dpi=90, metadata=STAMP)
 
 
+def trim_steps(output):
+    columns, record = run_data("trim")
+    figures = trim(columns, record)
+    codes = sorted(int(name[len("step_code"):-len("_mv")]) for name in figures if name.startswith("step_code"))
+    steps = np.array([figures[f"step_code{code}_mv"] - figures["step_code0_mv"] for code in codes])
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    axis.plot(codes, steps, "o", label="channel 0, PRE falling")
+    axis.plot([0, codes[-1]], [0, figures["lsb_mv"] * codes[-1]], "-", color="0.6", linewidth=0.8,
+              label=f"{figures['lsb_mv']:.3f} mV a code")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("hold-node step against code 0 (mV)")
+    axis.set_title("Trim DAC at tt, every leaf extracted (trim bench)")
+    axis.legend()
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "trim_tt.png", dpi=90, metadata=STAMP)
+
+
 def main(argv):
     global RUNS
     output = Path(argv[1] if len(argv) > 1 else "doc")
@@ -83,6 +101,7 @@ def main(argv):
     output.mkdir(parents=True, exist_ok=True)
     transfer(output)
     readout(output)
+    trim_steps(output)
     return 0
 
 
