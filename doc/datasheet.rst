@@ -15,7 +15,9 @@ source node barely moves when the current changes branch (Stevens, "Design and I
 Time-to-Voltage Converter/Analog Memory for Colliding Beam Detectors", sections 2.1 to 2.4). The
 measure side of the pair is eight transistors, one per capacitor, and the flip-flop's output reaches
 only the selected one (section 3.1 of the same thesis). A synthesised sequencer writes the capacitors
-in round-robin order and reads them back on request.
+in round-robin order and reads them back on request. Each channel has a 5-bit capacitive pedestal
+trim DAC, whose code the sequencer holds, so the eight channels' pedestals can be brought together
+within one code.
 
 Block diagram
 -------------
@@ -46,10 +48,14 @@ Block diagram
                                                         +---------------------------+
                                                           RSEL[7:0]  RRST  REN
 
-     CLK BX RUN RANGE_SEL READ_REQ --> sequencer --> RANGE CLR PRE WSEL RSEL RRST REN
-                                                 --> READ_CH READ_BX READ_RANGE SAMPLE_RESET SAMPLE_SIGNAL BUSY BX_ERROR
+     8 x trimdac: 1+2+4+8+16 units from h_k to plates on VDD/VSS, timed by PRE_LATE_k  <-- TRIMk[4:0]
 
-The analog core (``isrc``, ``steer``, ``rsff``, ``holdarray``, ``readout``) is delivered with the
+     CLK BX RUN RANGE_SEL READ_REQ --> sequencer --> RANGE CLR PRE WSEL RSEL RRST REN TRIM0..TRIM7
+     TRIM_RST_N TRIM_LOAD TRIM_DATA              --> READ_CH READ_BX READ_RANGE SAMPLE_RESET SAMPLE_SIGNAL BUSY BX_ERROR
+                                                 --> TRIM_OUT
+
+The analog core (``isrc``, ``steer``, ``rsff``, ``holdarray``, ``readout`` and eight ``trimdac``) is
+delivered with the
 sequencer (``rtl/sequencer.sv``), which is synthesised on sg13g2_stdcell and placed beside it. The
 chip around the IP supplies the 200 MHz clock, the BX strobe, START, STOP and the reference current,
 and samples OUT with its own ADC at the sequencer's strobes.
@@ -101,6 +107,10 @@ Analog core:
    * - OUT
      - analog out
      - buffer output, into a 2 pF pad load
+   * - TRIM0[4:0] to TRIM7[4:0]
+     - digital in
+     - channel k's pedestal trim code; it must change only while PRE_k is high, as the sequencer
+       changes it
 
 Digital inputs swing from VSS to VDD. Each block buffers them with a local inverter. In normal use
 every digital input except START and STOP comes from the sequencer.
@@ -148,6 +158,21 @@ Sequencer:
    * - BX_ERROR
      - out
      - one period high after a BX at a wrong phase or where one was due and none came
+   * - TRIM_RST_N
+     - in
+     - asynchronous reset of the trim codes, active low, for the chip's power-on reset; RST_N
+       leaves the codes alone
+   * - TRIM_LOAD, TRIM_DATA
+     - in
+     - serial load of the eight codes, one bit at each rising edge with TRIM_LOAD high, 40 bits,
+       channel 7's bit 4 first and channel 0's bit 0 last
+   * - TRIM_OUT
+     - out
+     - the chain's last bit, which returns the previous load during a load
+   * - TRIM0[4:0] to TRIM7[4:0]
+     - out
+     - the codes; channel k takes a completed load only at an edge where PRE_k is high before and
+       after it
 
 Operating conditions
 --------------------
@@ -234,16 +259,25 @@ the bus floats. A readout of seven results keeps REN high for 175 periods (0.875
 resumes at the first edge -1 after REN falls, on the channel after the newest result. The full rules
 and the sequencer's bench are in ``doc/sequencer.rst``.
 
+A trim load shifts 40 bits in on TRIM_DATA over 40 edges with TRIM_LOAD high, and the old codes come
+out on TRIM_OUT. The load takes effect only once TRIM_LOAD is low again: each channel then takes its
+new code at its next precharge, at an edge where its PRE is high before and after, so a channel that
+holds a result keeps its code until the result is read or given up. In continuous writing every
+channel has its new code within eight slots. A bit whose code is 1 pulls its plate to VSS a gate
+after the channel's precharge switch turns off, and returns it to VDD once the precharge is on
+again. With the full code the hold node is within 0.002 mV of its final level 3 ns after PRE falls
+at tt, and within 0.17 mV at ss_cold, the slowest corner (``trim`` bench, against code 0).
+
 Electrical characteristics
 --------------------------
 
 The reading is the reset sample minus the signal sample at OUT. Every figure below comes from
-ngspice runs in which all five leaves (``isrc``, ``steer``, ``rsff``, ``holdarray`` and
-``readout``) are their extracted layouts (capacitance only) and the top level joining them is the
+ngspice runs in which all six leaves (``isrc``, ``steer``, ``rsff``, ``holdarray``, ``readout`` and
+the eight ``trimdac``) are their extracted layouts (capacitance only) and the top level joining them is the
 SPICE netlist with estimated wire loads, or, where marked "model", from ``ringstore/model.py``
 built from block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit
-57ddd2d (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on the same
-commit. The slopes and intercepts come from the ``whole`` bench's fit over its eight channels in
+CI_COMMIT (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on commit
+57ddd2d, whose circuits the trim DAC left unchanged but for the hold capacitors. The slopes and intercepts come from the ``whole`` bench's fit over its eight channels in
 each range. Corners are named as in the table below.
 
 .. list-table::
@@ -303,61 +337,61 @@ each range. Corners are named as in the table below.
      -
      - 13.04
      - 11.86
-     - 14.63
-     - 14.42
-     - 11.97
+     - 14.60
+     - 14.39
+     - 11.98
      - extracted, ``whole``
    * - slope at OUT, range 2 (mV/ns)
      -
      - 7.46
-     - 6.78
-     - 8.36
-     - 8.25
+     - 6.79
+     - 8.35
+     - 8.24
      - 6.85
      - extracted, ``whole``
    * - intercept, range 1 (mV)
      -
-     - -5.79
+     - -5.90
      - -3.89
-     - -7.44
-     - -5.20
-     - -6.38
+     - -7.93
+     - -5.38
+     - -6.49
      - extracted, ``whole``
    * - intercept, range 2 (mV)
      -
-     - -5.86
-     - -4.20
-     - -7.34
-     - -5.30
-     - -6.44
+     - -5.97
+     - -4.18
+     - -7.84
+     - -5.47
+     - -6.55
      - extracted, ``whole``
    * - largest distance of a reading from its range's line (ns)
      - 0.05 (own)
-     - 0.010
-     - 0.018
-     - 0.030
-     - 0.012
      - 0.009
+     - 0.015
+     - 0.031
+     - 0.010
+     - 0.007
      - extracted, ``whole``
    * - deviation from the best-fit line, range 1, 5 to 20 ns (ns)
      - 0.25
      - 0.002
-     - 0.012
+     - 0.011
      - 0.001
-     - 0.007
-     - 0.002
+     - 0.008
+     - 0.001
      - extracted, ``linearity``
    * - deviation from the best-fit line, range 2, 5 to 35 ns (ns)
      - 0.35
      - 0.003
-     - 0.002
-     - 0.014
-     - 0.004
+     - 0.003
+     - 0.015
+     - 0.005
      - 0.001
      - extracted, ``linearity``
    * - gain spread over the eight channels at 18 ns, 10 mismatch samples (%)
      - 1
-     - 0.29 to 0.43
+     - 0.23 to 0.53
      -
      -
      -
@@ -365,7 +399,7 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - change of a reading between the two read orders, 10 mismatch samples (mV)
      - 0.1 (own)
-     - 0.034 to 0.047
+     - 0.015 to 0.065
      -
      -
      -
@@ -373,25 +407,25 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - droop of a held channel in 5 us at 125 C (mV)
      - 10
-     - 1.28
-     - 0.33
-     - 5.43
-     - 0.68
-     - 2.47
+     - DROOP_TT
+     - DROOP_SS
+     - DROOP_FF
+     - DROOP_FS
+     - DROOP_SF
      - extracted, ``droop``
    * - change of a held channel while the other seven are written (mV)
      - 2
-     - 0.025
-     - 0.021
-     - 0.079
-     - 0.004
-     - 0.021
+     - 0.027
+     - 0.022
+     - 0.077
+     - 0.006
+     - 0.023
      - extracted, ``xtalk``
    * - read settling into 2 pF to 1 mV (ns)
      - 50
      - 12.8
-     - 14.7
-     - 10.2
+     - 14.8
+     - 10.3
      - 19.2
      - 8.2
      - extracted, ``settle``
@@ -400,20 +434,20 @@ each range. Corners are named as in the table below.
      - 0.0001
      - 0.0001
      - 0.0011
-     - 0.0015
+     - 0.0016
      - 0.0000
      - extracted, ``whole``
    * - first write after a range change against a settled one, at the hold node (mV)
      - 0.1 (own)
-     - 0.001
-     - 0.039
-     - 0.002
-     - 0.019
-     - 0.001
+     - 0.009
+     - 0.012
+     - 0.005
+     - 0.050
+     - 0.000
      - extracted, ``rangestep``
    * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
      - 0.7
-     - 0.551
+     - 0.556
      -
      -
      -
@@ -429,11 +463,11 @@ each range. Corners are named as in the table below.
      - extracted, ``noise`` (.noise estimate)
    * - model slope against the transistors, worse range (%)
      - 1
-     - 0.06
-     - 0.07
-     - 0.05
-     - 0.15
-     - 0.03
+     - MODEL_TT
+     - MODEL_SS
+     - MODEL_FF
+     - MODEL_FS
+     - MODEL_SF
      - model and extracted, ``model``
    * - largest voltage across an lv device, less VDD (V)
      - 0.15 (own)
@@ -445,28 +479,84 @@ each range. Corners are named as in the table below.
      - extracted, ``whole``
    * - switch gates both high at a change, shortest (ps)
      - 50 min (own)
-     - 149
-     - 233
-     - 113
-     - 179
-     - 122
+     - 147
+     - 230
+     - 112
+     - 184
+     - 126
      - extracted, ``overlap``
    * - switch gates both high at a change, longest (ps)
      - 300 (own)
      - 171
-     - 268
-     - 128
-     - 213
-     - 142
+     - 260
+     - 134
+     - 210
+     - 143
      - extracted, ``overlap``
    * - slowest 10 to 90 % edge at a switch gate (ps)
      - 150 (own)
-     - 78
-     - 110
+     - 79
+     - 111
      - 62
      - 108
      - 58
      - extracted, ``overlap``
+   * - step of one trim code at the hold node (mV)
+     - 0.37 to 0.45 (own, open)
+     - 0.410
+     - 0.367
+     - 0.454
+     - 0.372
+     - 0.448
+     - extracted, ``trim``
+   * - step of the full trim code at the hold node (mV)
+     - 11 min (own)
+     - 12.72
+     - 11.37
+     - 14.09
+     - 11.54
+     - 13.89
+     - extracted, ``trim``
+   * - trim DNL from the bit weights (LSB)
+     - 0.5 (own)
+     - 0.14
+     - 0.15
+     - 0.16
+     - 0.16
+     - 0.14
+     - extracted, ``trim``
+   * - change of a held node while another channel steps the full trim code (mV)
+     - 0.05 (own)
+     - 0.0006
+     - 0.0006
+     - 0.0005
+     - 0.0006
+     - 0.0006
+     - extracted, ``trim``
+   * - trim step at OUT, fitted over the sixteen readings with codes loaded (mV)
+     -
+     - 0.401
+     - 0.360
+     - 0.441
+     - 0.363
+     - 0.439
+     - extracted, ``whole``
+   * - spread of the eight readings at 5 ns before the trim search, 5 mismatch samples (mV)
+     -
+     - 0.67 to 1.12
+     -
+     -
+     -
+     -
+     - extracted, ``trimsearch``
+   * - the same after the search (codes)
+     - 1 (own)
+     - 0.58 to 0.77
+     -
+     -
+     -
+     -
+     - extracted, ``trimsearch``
 
 The rows marked "own" are the project's own (``signoff/ringstore.toml``), not the specification's.
 The timing noise is an estimate from .noise (source and switch noise integrated over the interval,
@@ -504,12 +594,14 @@ under mismatch is the ``spread`` figure above.
 Layout and area
 ---------------
 
-All five leaves are drawn by KLayout scripts from the kit's PCells: the source units in one
+All six leaves are drawn by KLayout scripts from the kit's PCells: the source units in one
 common-centroid row, the nine switches in one row with the dump switch in the middle, the
 flip-flop as two mirrored halves so Q and QB see the same wiring, the 32 capacitor units in two rows
 of 16 with mirrored column pairs that take channels 0, 2, 4, 6, 7, 5, 3, 1 from the outside in and
-a ring of dummies, and the eight read-select slices on a shielded bus with the hv follower and its
-bias behind a guard ring. Each block is DRC clean and LVS matched (``signoff run
+a ring of dummies, the eight read-select slices on a shielded bus with the hv follower and its
+bias behind a guard ring, and the trim bank's 31 MIM strings in two point-mirrored rows of 16 with a
+dummy column at each end, bit 4 on one colour of a checkerboard and the other bits on the other,
+and every plate line between VSS lines under a VSS plane. Each block is DRC clean and LVS matched (``signoff run
 signoff/BLOCK.toml``). signoff's DRC runs the kit's KLayout deck without its antenna rules, and its
 density rules only on cells marked dense, which none of these is. The top level joining the blocks
 is still the SPICE netlist, so the area of the whole IP, with the wiring between blocks, is not
@@ -535,27 +627,33 @@ known yet.
      - 67
      - two mirrored halves, Q and QB on equal wires
    * - ``holdarray``
-     - 69,685
-     - 3276
+     - 73,576
+     - 3789
      - 32 capacitor units in mirrored column pairs within a dummy ring, ten slices along one edge
    * - ``readout``
      - 748
      - 80
      - eight select slices on a shielded bus, the hv follower and its bias behind a guard ring
-   * - the five leaves
-     - 73,788
+   * - ``trimdac``
+     - 2,755
+     - 354
+     - 31 MIM strings of three in common centroid between shielded plate lines, the plate gates below
+   * - the leaves, eight ``trimdac``
+     - 99,719
      -
      - without the wiring between blocks
 
-From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 57ddd2d.
+From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 0e2cbe5, whose layouts
+are those of commit CI_COMMIT.
 
 .. image:: layout_core.png
 
 .. image:: sequencer_layout.png
 
-The pictures are made by ``make picture`` from the GDS of the five leaves and by ``make
+The pictures are made by ``make picture`` from the GDS of the six leaves and by ``make
 flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``build/flow``.
 
-The sequencer meets timing at 200 MHz with a 5 % derate: 0.436 ns of setup slack at the slow
-corner (1.08 V, 125 C) and 0.072 ns of hold slack at the fast corner (1.32 V, -40 C), routed with
-no violation (``flow`` bench, the clean-clone run of commit 57ddd2d).
+The sequencer, with its trim registers, meets timing at 200 MHz with a 5 % derate: 0.354 ns of
+setup slack at the slow corner (1.08 V, 125 C) and 0.073 ns of hold slack at the fast corner
+(1.32 V, -40 C), routed with no violation (``flow`` bench, the clean-clone run of commit
+CI_COMMIT).

@@ -8,69 +8,85 @@ precharged cap_cmim hold capacitor is discharged for exactly the START-to-STOP i
 and an sg13_hv PMOS source follower read the eight capacitors into a 2 pF pad load. Range 1 covers
 5 to 20 ns and range 2 covers 5 to 35 ns, both designed for 0.28 V of discharge at full scale. A
 synthesised sequencer on a 200 MHz clock locked to the bunch crossing writes the capacitors in
-round-robin order and reads them back on request. The user's description of the IP is
-`doc/datasheet.rst`.
+round-robin order and reads them back on request. Each channel has a 5-bit capacitive pedestal trim
+DAC, whose codes the sequencer holds, so the back-end can bring the eight channels' pedestals
+together within one code. The user's description of the IP is `doc/datasheet.rst`.
 
 ## Results
 
-`.ci/run` on a clean clone of commit 57ddd2d, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
-PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in 28
-minutes on 8 cores. The five block configurations (`signoff/isrc.toml`, `signoff/steer.toml`,
-`signoff/rsff.toml`, `signoff/holdarray.toml` and `signoff/readout.toml`) end SIGNOFF PASS.
-`signoff/ringstore.toml` meets every row, the specification's and the project's own, and ends
-SIGNOFF PASS too. `signoff/pending` holds only the specification's later work, the pedestal trim DAC
-and the sixteen-deep memory, which nothing judges yet. In a lone clone the lock check has no locked
-limits beside the project to compare with and says so (N/A). A second clean-clone run, of commit
-11f955a (the same circuits, benches and configurations, with documents changed), passed the same way
-with the same figures in the table below but took 39 minutes on the same machine: each `whole` and
-`linearity` run took 20 to 65 % longer per corner with no other job of the project running, so this
-machine's speed varies by that much from run to run, and the 30-minute aim is met only on the faster
-runs.
+`.ci/run` on a clean clone of commit CI_COMMIT, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
+PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in CI_WALL
+minutes on 8 cores, CI_CPU CPU-minutes in all. The six block configurations (`signoff/isrc.toml`,
+`signoff/steer.toml`, `signoff/rsff.toml`, `signoff/holdarray.toml`, `signoff/readout.toml` and
+`signoff/trimdac.toml`) end SIGNOFF PASS. `signoff/ringstore.toml` meets every row but one and ends
+SIGNOFF OPEN. The open row is the project's own `trim_lsb`: one trim code follows VDD, whose ratio
+over the supply range is wider than the row's window, and after three recorded attempts it misses by
+about 1 % at ss_cold and ff_hot (`doc/failures/trimdac_lsb_window.rst`). It stands in
+`signoff/pending` with its best figure, beside the sixteen-deep memory, which is later work. In a
+lone clone the lock check has no locked limits beside the project to compare with and says so (N/A).
+
+CI now takes about twice the CPU of the eight-deep CI before the trim DAC (172 CPU-minutes), because
+the eight extracted trim banks add 216 transistors to every simulation of the whole chain (40 % more
+time per time point in a hand-run comparison of the `trim` bench at tt) and the trim and trim-search
+benches are new. So CI misses its 30-minute aim on 8 cores and would take more than 120 minutes on
+a 2-core machine. Only the droop bench's solver settings were changed here (its 5 us holds now allow
+a 5 ns step, which moved its figure by under 1 uV); halving CI's CPU without giving up a row is the
+next steps' work.
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
 |---|---|---|---|---|---|---|---|
 | channels read back within 0.5 ns, sequencer co-simulated (`whole`) | 16 | 16 | 16 | 16 | 16 | 16 | extracted leaves |
-| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.012 | 0.001 | 0.007 | 0.002 | extracted leaves |
-| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.002 | 0.014 | 0.004 | 0.001 | extracted leaves |
-| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.29 to 0.43 |  |  |  |  | extracted leaves |
-| droop in 5 us at 125 C (`droop`) | 10 mV | 1.28 | 0.33 | 5.43 | 0.68 | 2.47 | extracted leaves |
-| crosstalk on a held node (`xtalk`) | 2 mV | 0.025 | 0.021 | 0.079 | 0.004 | 0.021 | extracted leaves |
-| read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.7 | 10.2 | 19.2 | 8.2 | extracted leaves |
-| power, range 1, every 50 ns (`power`) | 0.7 mW | 0.551 |  |  |  |  | extracted leaves |
+| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.011 | 0.001 | 0.008 | 0.001 | extracted leaves |
+| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.003 | 0.015 | 0.005 | 0.001 | extracted leaves |
+| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.23 to 0.53 |  |  |  |  | extracted leaves |
+| droop in 5 us at 125 C (`droop`) | 10 mV | 1.12 | 0.33 | 5.41 | 0.59 | 2.37 | extracted leaves |
+| crosstalk on a held node (`xtalk`) | 2 mV | 0.027 | 0.022 | 0.077 | 0.006 | 0.023 | extracted leaves |
+| read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.8 | 10.3 | 19.2 | 8.2 | extracted leaves |
+| power, range 1, every 50 ns (`power`) | 0.7 mW | 0.556 |  |  |  |  | extracted leaves |
 | timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.060 | 0.057 | 0.062 | 0.068 | 0.053 | extracted leaves |
 | model slope against the transistors (`model`) | 1 % | 0.06 | 0.07 | 0.05 | 0.15 | 0.03 | model and extracted leaves |
 | sequencer bench failures (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | unknown outputs after reset (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | route violations (`flow`) | 0 | 0 |  |  |  |  | routed sequencer |
-| setup slack, worse of slow and fast (`flow`) | 0 ns min | 0.436 |  |  |  |  | routed sequencer |
-| hold slack, worse of slow and fast (`flow`) | 0 ns min | 0.072 |  |  |  |  | routed sequencer |
+| setup slack, worse of slow and fast (`flow`) | 0 ns min | 0.354 |  |  |  |  | routed sequencer |
+| hold slack, worse of slow and fast (`flow`) | 0 ns min | 0.073 |  |  |  |  | routed sequencer |
 | *the project's own rows* | | | | | | | |
-| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.034 to 0.047 |  |  |  |  | extracted leaves |
-| channel residual from its range line (`whole`) | 0.05 ns | 0.010 | 0.018 | 0.030 | 0.012 | 0.009 | extracted leaves |
-| OUT movement before a reset strobe (`whole`) | 0.05 mV | 0.0001 | 0.0001 | 0.0011 | 0.0015 | 0.0000 | extracted leaves |
-| first write after a range change (`rangestep`) | 0.1 mV | 0.001 | 0.039 | 0.002 | 0.019 | 0.001 | extracted leaves |
+| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.015 to 0.065 |  |  |  |  | extracted leaves |
+| channel residual from its range line, trim codes loaded (`whole`) | 0.05 ns | 0.009 | 0.015 | 0.031 | 0.010 | 0.007 | extracted leaves |
+| OUT movement before a reset strobe (`whole`) | 0.05 mV | 0.0001 | 0.0001 | 0.0011 | 0.0016 | 0.0000 | extracted leaves |
+| first write after a range change (`rangestep`) | 0.1 mV | 0.009 | 0.012 | 0.005 | 0.050 | 0.000 | extracted leaves |
 | lv device voltage less VDD (`whole`) | 0.15 V | 0.121 | 0.146 | 0.111 | 0.102 | 0.141 | extracted leaves |
-| switch gates both high at a change, shortest (`overlap`) | 50 ps min | 149 | 233 | 113 | 179 | 122 | extracted leaves |
-| switch gates both high at a change, longest (`overlap`) | 300 ps | 171 | 268 | 128 | 213 | 142 | extracted leaves |
-| slowest switch-gate edge (`overlap`) | 150 ps | 78 | 110 | 62 | 108 | 58 | extracted leaves |
+| switch gates both high at a change, shortest (`overlap`) | 50 ps min | 147 | 230 | 112 | 184 | 126 | extracted leaves |
+| switch gates both high at a change, longest (`overlap`) | 300 ps | 171 | 260 | 134 | 210 | 143 | extracted leaves |
+| slowest switch-gate edge (`overlap`) | 150 ps | 79 | 111 | 62 | 108 | 58 | extracted leaves |
+| one trim code at the hold node (`trim`), open | 0.37 to 0.45 mV | 0.410 | 0.367 | 0.454 | 0.372 | 0.448 | extracted leaves |
+| full trim code at the hold node (`trim`) | 11 mV min | 12.72 | 11.37 | 14.09 | 11.54 | 13.89 | extracted leaves |
+| trim DNL from the bit weights (`trim`) | 0.5 LSB | 0.14 | 0.15 | 0.16 | 0.16 | 0.14 | extracted leaves |
+| held node while another channel steps the full code (`trim`) | 0.05 mV | 0.0006 | 0.0006 | 0.0005 | 0.0006 | 0.0006 | extracted leaves |
+| spread at 5 ns after the trim search, 5 mismatch samples (`trimsearch`) | 1 LSB | 0.58 to 0.77 |  |  |  |  | extracted leaves |
 
-Every row simulates all five leaves from their extracted layouts (capacitance only). Only the top
-level joining them is still the hand-written netlist with estimated wire loads between blocks, and
-the benches' kit buffers are simulated from their SPICE netlist, so signoff labels the rows "met on
-the schematic". Droop runs at 125 C at every process corner, and the power, spread and read-order
+Every row simulates all six leaves from their extracted layouts (capacitance only), the eight trim
+banks included. Only the top level joining them is still the hand-written netlist with estimated
+wire loads between blocks, and the benches' kit buffers are simulated from their SPICE netlist, so
+signoff labels the rows "met on the schematic". With the top level undrawn, a neighbour's plates
+reach a held node only through the supplies, so the trim crosstalk row is in microvolts until the
+macro's wiring is extracted. The mismatch samples of `spread` are drawn again since the trim banks
+added devices to the netlist, so its ten samples are not the ones of earlier runs. Droop runs at 125 C at every process corner, and the power, spread and read-order
 rows run at tt as the specification names. The range 1 row also meets its 0.1 ns stretch limit at
 every corner. The rows below the specification's are the project's own: the channel residual, reset
 settling, range change and device-voltage rows hold the read path and the sequencer's mode changes,
-and the three switch rows hold the flip-flop's overlap and edges at the switch gates. The planted
-faults of the configurations are each caught by their rows (a write pointer that wraps at seven, in
-`signoff/ringstore.toml`; swapped range inverters in `signoff/isrc.toml`; crossed read selects in
-`signoff/readout.toml`; a mistyped column table in `signoff/holdarray.toml`).
+the three switch rows hold the flip-flop's overlap and edges at the switch gates, and the trim rows
+hold the DAC and its search. The planted faults of the configurations are each caught by their rows
+(a write pointer that wraps at seven, in `signoff/ringstore.toml`; swapped range inverters in
+`signoff/isrc.toml`; crossed read selects in `signoff/readout.toml`; a mistyped column table in
+`signoff/holdarray.toml`).
 
 The device-voltage row has 4 mV to spare at ss_cold. The worst lv devices at every corner are now
 the input inverters of RRST, REN, RSEL and CLR, whose gates are the pins: the bench's kit buffers
 drive them up to 0.146 V past a rail. Inside the IP the worst are the RRST buffer's output in
 `readout` (0.105 V past a rail at sf_cold_high) and a latch stack node of `rsff` (0.085 V below VSS
-at ff_hot) (`doc/device_voltages.rst`, `doc/failures/holdarray_stack_node.rst`).
+at ff_hot) (`doc/device_voltages.rst`, `doc/failures/holdarray_stack_node.rst`). The trim banks'
+plate gates stay within 0.063 V of the rails (stack-node loads, `doc/failures/trimdac_stack_node.rst`).
 
 VDD must be a quiet analog supply. The hold nodes are precharged to VDD and the read bus is reset
 to VDD microseconds later, so a change of VDD between a write and its read goes straight into the
@@ -112,7 +128,8 @@ The core runs on VDD (1.08 to 1.32 V) with sg13_lv devices. The follower and its
 (28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.04 and 7.46 mV/ns at OUT (`whole`,
 every leaf extracted, the clean-clone run above), 7 % under the design's 14.0 and 8.0 mV/ns at
 the hold node times a read gain of 0.98, because the drawn hold wiring adds about 0.13 pF to each
-2.0 pF node. The kit's capacitor corners move both slopes by about 10 %. Above about 0.3 V of
+2.0 pF node. The hold capacitors are 1.94 pF of cap_cmim, 52 fF less than before the trim banks,
+which put exactly that on each node, so the node and the slopes are where they were. The kit's capacitor corners move both slopes by about 10 %. Above about 0.3 V of
 discharge, which only a window without STOP reaches, the measure switch leaves saturation at the
 hot corners, and the model's compression figure (`doc/model_records.rst`) gives the current it
 loses there.
@@ -120,8 +137,25 @@ loses there.
 ![Transfer at tt](doc/transfer_tt.png)
 
 The reset level is sampled while RRST still holds the read bus, 45 ns into each read slot, and the
-line through each range's readings crosses zero interval at -5.79 mV in range 1 and -5.86 mV in range 2 at tt, and -3.89 to -7.44 mV over the five corners (the intercept, from
-`whole`).
+line through each range's readings crosses zero interval at -5.90 mV in range 1 and -5.97 mV in
+range 2 at tt, and -3.89 to -7.93 mV over the five corners (the intercept, from `whole`, with each
+channel's trim offset taken off).
+
+Each channel's pedestal trim DAC (`trimdac`, `xschem/trimdac.sch`) is a binary bank of 1, 2, 4, 8
+and 16 units on the hold node, each unit three 1.15 um cap_cmim in series. A bit whose code is 1
+pulls its plate from VDD to VSS a gate after the channel's precharge switch has turned off, which
+takes the charge of one unit off the floating node, and returns it to VDD once the precharge is on
+again. No switch touches the hold node, and at code 0 no plate moves. The plates take PRE_LATE, the
+precharge driver's late inverter in `holdarray`, so they never race the switch. One code moves the
+node by 0.410 mV at tt (0.367 to 0.454 mV over the corners, following VDD), the full code by 11.4 to
+14.1 mV, and the DNL from the bit weights is at most 0.16 LSB (`trim` bench). The sequencer holds
+the eight codes, loaded through a serial port, and moves a channel's code only while it precharges,
+so a held result never moves (`doc/sequencer.rst`). A trim search under five mismatch samples at tt
+(`trimsearch`) reads every channel at 5 ns, sets the codes and reads again: the spread falls from
+0.67 to 1.12 mV (1.6 to 2.8 codes) to 0.24 to 0.31 mV (0.58 to 0.77 codes). How a back-end computes
+its codes is in `doc/model.rst`.
+
+![Trim DAC at tt](doc/trim_tt.png)
 
 The sequencer (`rtl/sequencer.sv`, `doc/sequencer.rst`) writes one channel every 50 ns slot. A BX
 strobe marks the clock edge that launches START and sets the slot counter, and a missing or
@@ -131,7 +165,10 @@ sequencer writes again two slots later. A read request stops writing and reads t
 results from oldest to newest, each with its channel, BX number and range, and writing resumes at
 the first slot edge after REN falls. Between readouts REN is low and RRST holds the read bus at
 VDD. The `whole` bench runs the sequencer in Icarus through ngspice's d_cosim, with the clock, BX,
-START and STOP from the bench, so the function row covers the logic at every corner, and every
+START, STOP and the trim port from the bench. It loads distinct codes into the eight channels
+before it writes and a second set while range 2 writes, and takes each channel's code off its
+reading with one step fitted to all sixteen readings, so the function and residual rows cover the
+trimmed chain and the logic at every corner, and every
 other bench drives the control lines as the sequencer does, idle states included. Its own bench
 (`seq`) replays random and directed sequences through an event model of the core built on the
 numpy model, and an Icarus test checks that no output is unknown after reset. The kit's stock
@@ -139,45 +176,52 @@ OpenROAD flow places and routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flo
 
 ![OUT over the whole bench at tt](doc/whole_out_tt.png)
 
-Both figures are generated by `make plots` (`ringstore/plots.py`) from the `linearity` and `whole`
-runs at tt that `make signoff` leaves, here from the clean-clone run above.
+The figures are generated by `make plots` (`ringstore/plots.py`) from the `linearity`, `whole` and
+`trim` runs at tt that `make signoff` leaves, here from the clean-clone run above.
 
 The numpy model (`ringstore/model.py`, `doc/model.rst`) builds the transfer from block runs at each
 corner (source current against hold voltage, hold capacitance, switching offset, read gain,
-leakage, the first write after a range change and .noise) and is compared with a short run of the
+leakage, the first write after a range change, the trim step and .noise) and is compared with a short run of the
 whole chain with every leaf extracted.
 `make model-records` writes its transfer in 0.1 ns steps and the DNL at every corner to
 `doc/model_records.rst`.
 
 ## Layout
 
-`layout/isrc.py`, `layout/steer.py`, `layout/rsff.py`, `layout/holdarray.py` and
-`layout/readout.py` draw the five leaf cells from the kit's PCells, and `make layout` writes them to
+`layout/isrc.py`, `layout/steer.py`, `layout/rsff.py`, `layout/holdarray.py`, `layout/readout.py`
+and `layout/trimdac.py` draw the six leaf cells from the kit's PCells, and `make layout` writes them to
 `build/gds/`. Each block has a configuration of its own (`signoff/BLOCK.toml`, kind analog) that
 runs DRC, LVS and extraction and holds the rows that block moves most at tt, ss_cold and ff_hot,
 with the other blocks as schematics: `isrc` the range change and the ratio of the two ranges,
 `readout` the read settling and the read select, the others one row each. Three of them carry a
-planted fault (the table of faults below). All five pass in the clean-clone run above. signoff's DRC runs the
+planted fault (the table of faults below). All six pass in the clean-clone run above. signoff's DRC runs the
 kit's KLayout deck without its antenna rules, and its density rules only on cells marked dense,
 which none of these is, so "DRC clean" here means clean in everything else.
 
 | block | area (um2) | extracted wiring (fF) | rows at tt, ss_cold, ff_hot | fault |
 |---|---|---|---|---|
-| `isrc` | 2,393 | 171 | `range_change` 0.011, 0.010, 0.002 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
-| `steer` | 244 | 21 | `hold_crosstalk` 0.028, 0.023, 0.081 mV |  |
-| `rsff` | 718 | 67 | `switch_overlap_min` 162, 262, 123 ps |  |
-| `holdarray` | 69,685 | 3276 | `hold_crosstalk` 0.000, 0.000, 0.108 mV | `mirrored_column.patch`, caught by LVS |
-| `readout` | 748 | 80 | `read_settling` 13.3, 15.1, 9.8 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
+| `isrc` | 2,393 | 171 | `range_change` 0.011, 0.045, 0.001 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
+| `steer` | 244 | 21 | `hold_crosstalk` 0.030, 0.025, 0.081 mV |  |
+| `rsff` | 718 | 67 | `switch_overlap_min` 162, 253, 123 ps |  |
+| `holdarray` | 73,576 | 3789 | `hold_crosstalk` 0.001, 0.000, 0.110 mV | `mirrored_column.patch`, caught by LVS |
+| `readout` | 748 | 80 | `read_settling` 13.4, 15.3, 9.7 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
+| `trimdac` | 2,755 | 354 | `trim_dnl` 0.148, 0.141, 0.158 LSB |  |
 
-The areas, wiring and rows are from the clean-clone run of commit 57ddd2d above.
+The areas, wiring and rows are from the clean-clone run of commit 0e2cbe5, whose circuits and
+layouts are those of the run above.
 
-The five leaves add up to 73,788 um2, not counting the wiring between them. The hold nodes carry
-116.1 to 116.3 fF of extracted wiring inside `holdarray`, 0.16 fF apart, summed over every extracted
+The six leaves add up to 80,434 um2 with one trim DAC, and 99,719 um2 with the eight the IP needs,
+not counting the wiring between them. `holdarray` grew by 9.6 um of height for the eight shielded
+PRE_LATE tracks that time the trim plates. The hold nodes carry
+116.5 to 116.6 fF of extracted wiring inside `holdarray`, 0.16 fF apart, summed over every extracted
 capacitor on each net by `python -m ringstore.netcap`; no hold node is coupled to another
 (`doc/failures/holdarray_hold_taps.rst`), and inside `readout` each carries 0.40 fF with no coupling
-to another hold node or to a control line.
+to another hold node or to a control line. Inside `trimdac` the hold node carries 19.4 fF of
+wiring, and the bank puts 52.7 fF on it in all, the amount the hold capacitors shrank by. Its
+coupling to each plate line outside the MIMs is at most 0.045 fF (bit 4), about 2.8 aF for each of
+its units, so it scales every bit alike.
 
-![The five drawn leaves](doc/layout_core.png)
+![The six drawn leaves](doc/layout_core.png)
 
 The picture is made by `make picture` (`layout/picture.py`, which needs a python with the klayout
 module). The blocks are drawn apart, and the top level joining them is still the SPICE netlist
@@ -191,7 +235,7 @@ have not been run again since.
 ## Planted faults
 
 Each fault is a patch that a test applies to a copy of the project. signoff applies the first four
-and runs the check named, and `tests/test_seq.py` applies the last three to a copy of the RTL and
+and runs the check named, and `tests/test_seq.py` applies the last four to a copy of the RTL and
 runs the `seq` cases that catch them.
 
 | patch | slip | caught by |
@@ -203,6 +247,7 @@ runs the `seq` cases that catch them.
 | `tests/faults/range_at_reset.patch` | the sequencer writes at the first slot edge after reset, where it should take RANGE | `seq` case `range_reset` |
 | `tests/faults/no_missing_bx.patch` | a BX that never comes is not flagged | `seq` cases `bx_drop_one`, `bx_drop_two` |
 | `tests/faults/resume_late.patch` | writing resumes one slot late after a readout | `seq` cases `readout_resume`, `readout_run_low` |
+| `tests/faults/trim_to_held_channel.patch` | a completed trim load reaches a channel whatever its PRE, so a held result moves | `seq` cases `trim_writing`, `trim_readout` |
 
 ## Getting started
 
@@ -231,14 +276,14 @@ each configuration took.
 
 | path | contents |
 |---|---|
-| `xschem/` | the five leaf cells |
-| `layout/` | the KLayout scripts of the five leaf cells, and the layout picture |
+| `xschem/` | the six leaf cells |
+| `layout/` | the KLayout scripts of the six leaf cells, and the layout picture |
 | `spice/ringstore.spice` | the top level, with estimated wire loads on the nets between blocks |
 | `rtl/sequencer.sv` | the write-pointer and readout sequencer |
-| `benches/` | ngspice testbenches, one for each row of the specification, the supply-sensitivity and leakage runs, and the shared fixture; `benches/cosim/` joins the sequencer to `whole`, `benches/model/` holds the model's block runs, `benches/seq/` the sequencer's Icarus benches |
+| `benches/` | ngspice testbenches, one for each row of the specification and of the trim DAC, the supply-sensitivity and leakage runs, and the shared fixture; `benches/cosim/` joins the sequencer to `whole`, `benches/model/` holds the model's block runs, `benches/search/` the trim search's pass, `benches/seq/` the sequencer's Icarus benches |
 | `flow/` | the sequencer's OpenROAD configuration, constraints and timing script |
-| `ringstore/` | control sequences of the benches, the measurement code that turns a run into figures, the model and its bench, the sequencer's checker, the flow script, and the net capacitance report |
+| `ringstore/` | control sequences of the benches, the measurement code that turns a run into figures, the model and its bench, the trim search, the sequencer's checker, the flow script, and the net capacitance report |
 | `tests/` | pytest tests of the measurement code, report excerpts in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole converter and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings run, which CI does not run |
-| `doc/` | the datasheet, the design review table, the sequencer and the model, the leakage, device-voltage, supply and crossings runs, and notes on design failures |
+| `doc/` | the datasheet, the design review table, the sequencer and the model, the leakage, device-voltage, supply and crossings runs, notes on design failures, and the records of rows out of reach (`doc/attempts/`) |
