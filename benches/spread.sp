@@ -2,7 +2,8 @@
 .include spice/ringstore.spice
 .include benches/fixture.spice
 .include build/stim/spread.spice
-.tran 20p {tstop} 0 0.5n
+* a step of up to 2 ns across the flat holds between edges; the truncation error sets it at each edge
+.tran 20p {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -44,7 +44,8 @@ cpad OUT 0 2p
 * hold levels, VDD down to past full scale
 .ic v(h0)={vdd} v(h1)={vdd-0.05} v(h2)={vdd-0.1} v(h3)={vdd-0.15}
 .ic v(h4)={vdd-0.2} v(h5)={vdd-0.25} v(h6)={vdd-0.3} v(h7)={vdd-0.35}
-.tran 20p {tstop} 0 0.5n
+* a step of up to 2 ns across the flat holds between edges; the truncation error sets it at each edge
+.tran 20p {tstop} 0 2n
 
 .control
 set num_threads=1
