@@ -2,8 +2,7 @@
 .include spice/ringstore.spice
 .include benches/fixture.spice
 .include build/stim/overlap.spice
-* steps of up to 0.5 ns between changes; the truncation error keeps them to picoseconds on each edge
-.tran 5p {tstop} 0 0.5n
+.tran 5p {tstop} 0 0.1n
 
 .control
 set num_threads=1
