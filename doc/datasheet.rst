@@ -276,7 +276,7 @@ ngspice runs in which all six leaves (``isrc``, ``steer``, ``rsff``, ``holdarray
 the eight ``trimdac``) are their extracted layouts (capacitance only) and the top level joining them is the
 SPICE netlist with estimated wire loads, or, where marked "model", from ``ringstore/model.py``
 built from block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit
-CI_COMMIT (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on commit
+62a0950 (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on commit
 57ddd2d, whose circuits the trim DAC left unchanged but for the hold capacitors. The slopes and intercepts come from the ``whole`` bench's fit over its eight channels in
 each range. Corners are named as in the table below.
 
@@ -376,22 +376,22 @@ each range. Corners are named as in the table below.
    * - deviation from the best-fit line, range 1, 5 to 20 ns (ns)
      - 0.25
      - 0.002
-     - 0.011
+     - 0.009
      - 0.001
-     - 0.008
+     - 0.007
      - 0.001
      - extracted, ``linearity``
    * - deviation from the best-fit line, range 2, 5 to 35 ns (ns)
      - 0.35
      - 0.003
-     - 0.003
-     - 0.015
+     - 0.002
+     - 0.014
      - 0.005
-     - 0.001
+     - 0.002
      - extracted, ``linearity``
    * - gain spread over the eight channels at 18 ns, 10 mismatch samples (%)
      - 1
-     - 0.23 to 0.53
+     - 0.22 to 0.53
      -
      -
      -
@@ -399,7 +399,7 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - change of a reading between the two read orders, 10 mismatch samples (mV)
      - 0.1 (own)
-     - 0.015 to 0.065
+     - 0.025 to 0.061
      -
      -
      -
@@ -407,11 +407,11 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - droop of a held channel in 5 us at 125 C (mV)
      - 10
-     - DROOP_TT
-     - DROOP_SS
-     - DROOP_FF
-     - DROOP_FS
-     - DROOP_SF
+     - 1.12
+     - 0.33
+     - 5.41
+     - 0.59
+     - 2.37
      - extracted, ``droop``
    * - change of a held channel while the other seven are written (mV)
      - 2
@@ -439,10 +439,10 @@ each range. Corners are named as in the table below.
      - extracted, ``whole``
    * - first write after a range change against a settled one, at the hold node (mV)
      - 0.1 (own)
-     - 0.009
-     - 0.012
+     - 0.004
+     - 0.011
      - 0.005
-     - 0.050
+     - 0.051
      - 0.000
      - extracted, ``rangestep``
    * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
@@ -463,11 +463,11 @@ each range. Corners are named as in the table below.
      - extracted, ``noise`` (.noise estimate)
    * - model slope against the transistors, worse range (%)
      - 1
-     - MODEL_TT
-     - MODEL_SS
-     - MODEL_FF
-     - MODEL_FS
-     - MODEL_SF
+     - 0.06
+     - 0.08
+     - 0.05
+     - 0.16
+     - 0.03
      - model and extracted, ``model``
    * - largest voltage across an lv device, less VDD (V)
      - 0.15 (own)
@@ -519,8 +519,8 @@ each range. Corners are named as in the table below.
      - extracted, ``trim``
    * - trim DNL from the bit weights (LSB)
      - 0.5 (own)
-     - 0.14
      - 0.15
+     - 0.14
      - 0.16
      - 0.16
      - 0.14
@@ -551,7 +551,7 @@ each range. Corners are named as in the table below.
      - extracted, ``trimsearch``
    * - the same after the search (codes)
      - 1 (own)
-     - 0.58 to 0.77
+     - 0.58 to 0.79
      -
      -
      -
@@ -643,8 +643,7 @@ known yet.
      -
      - without the wiring between blocks
 
-From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 0e2cbe5, whose layouts
-are those of commit CI_COMMIT.
+From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 62a0950.
 
 .. image:: layout_core.png
 
@@ -656,4 +655,4 @@ flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``
 The sequencer, with its trim registers, meets timing at 200 MHz with a 5 % derate: 0.354 ns of
 setup slack at the slow corner (1.08 V, 125 C) and 0.073 ns of hold slack at the fast corner
 (1.32 V, -40 C), routed with no violation (``flow`` bench, the clean-clone run of commit
-CI_COMMIT).
+62a0950).

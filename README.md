@@ -14,9 +14,9 @@ together within one code. The user's description of the IP is `doc/datasheet.rst
 
 ## Results
 
-`.ci/run` on a clean clone of commit CI_COMMIT, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
-PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in CI_WALL
-minutes on 8 cores, CI_CPU CPU-minutes in all. The six block configurations (`signoff/isrc.toml`,
+`.ci/run` on a clean clone of commit 62a0950, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
+PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in 55
+minutes on 8 cores, 408 CPU-minutes in all. The six block configurations (`signoff/isrc.toml`,
 `signoff/steer.toml`, `signoff/rsff.toml`, `signoff/holdarray.toml`, `signoff/readout.toml` and
 `signoff/trimdac.toml`) end SIGNOFF PASS. `signoff/ringstore.toml` meets every row but one and ends
 SIGNOFF OPEN. The open row is the project's own `trim_lsb`: one trim code follows VDD, whose ratio
@@ -25,45 +25,51 @@ about 1 % at ss_cold and ff_hot (`doc/failures/trimdac_lsb_window.rst`). It stan
 `signoff/pending` with its best figure, beside the sixteen-deep memory, which is later work. In a
 lone clone the lock check has no locked limits beside the project to compare with and says so (N/A).
 
-CI now takes about twice the CPU of the eight-deep CI before the trim DAC (172 CPU-minutes), because
-the eight extracted trim banks add 216 transistors to every simulation of the whole chain (40 % more
-time per time point in a hand-run comparison of the `trim` bench at tt) and the trim and trim-search
-benches are new. So CI misses its 30-minute aim on 8 cores and would take more than 120 minutes on
-a 2-core machine. Only the droop bench's solver settings were changed here (its 5 us holds now allow
-a 5 ns step, which moved its figure by under 1 uV); halving CI's CPU without giving up a row is the
-next steps' work.
+CI now takes more than twice the CPU of the eight-deep CI before the trim DAC (172 CPU-minutes at
+commit 1d4942d), because the eight extracted trim banks add 216 transistors to every simulation of
+the whole chain (40 % more time per time point in a hand-run comparison of the `trim` bench at tt)
+and the trim and trim-search benches are new. Every bench of the whole chain costs about 30 ms of
+CPU a time point. The benches now step up to 2 ns across the flat holds between edges, which cut
+`linearity`'s points by a third and `spread`'s by a quarter at tt, but CI's total moved within the
+run-to-run scatter (52 minutes and 394 CPU-minutes at ff1d878). `doc/failures/ci_time.rst` gives
+what each bench's figures moved by, and what was tried and not kept: a larger step in `overlap` and
+`settle`, and `whole` at ngspice's usual truncation tolerance, which would have halved it but cut
+4 mV off the largest lv device voltage. Sampled from the process table in the run above, `whole`
+takes 103 CPU-minutes over its five corners, `linearity` 65 and `spread` 58. So CI misses its
+30-minute aim on 8 cores and would take about 200 minutes on a 2-core machine; halving its CPU
+without giving up a row is the next steps' work.
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
 |---|---|---|---|---|---|---|---|
 | channels read back within 0.5 ns, sequencer co-simulated (`whole`) | 16 | 16 | 16 | 16 | 16 | 16 | extracted leaves |
-| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.011 | 0.001 | 0.008 | 0.001 | extracted leaves |
-| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.003 | 0.015 | 0.005 | 0.001 | extracted leaves |
-| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.23 to 0.53 |  |  |  |  | extracted leaves |
+| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.009 | 0.001 | 0.007 | 0.001 | extracted leaves |
+| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.002 | 0.014 | 0.005 | 0.002 | extracted leaves |
+| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.22 to 0.53 |  |  |  |  | extracted leaves |
 | droop in 5 us at 125 C (`droop`) | 10 mV | 1.12 | 0.33 | 5.41 | 0.59 | 2.37 | extracted leaves |
 | crosstalk on a held node (`xtalk`) | 2 mV | 0.027 | 0.022 | 0.077 | 0.006 | 0.023 | extracted leaves |
 | read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.8 | 10.3 | 19.2 | 8.2 | extracted leaves |
 | power, range 1, every 50 ns (`power`) | 0.7 mW | 0.556 |  |  |  |  | extracted leaves |
 | timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.060 | 0.057 | 0.062 | 0.068 | 0.053 | extracted leaves |
-| model slope against the transistors (`model`) | 1 % | 0.06 | 0.07 | 0.05 | 0.15 | 0.03 | model and extracted leaves |
+| model slope against the transistors (`model`) | 1 % | 0.06 | 0.08 | 0.05 | 0.16 | 0.03 | model and extracted leaves |
 | sequencer bench failures (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | unknown outputs after reset (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | route violations (`flow`) | 0 | 0 |  |  |  |  | routed sequencer |
 | setup slack, worse of slow and fast (`flow`) | 0 ns min | 0.354 |  |  |  |  | routed sequencer |
 | hold slack, worse of slow and fast (`flow`) | 0 ns min | 0.073 |  |  |  |  | routed sequencer |
 | *the project's own rows* | | | | | | | |
-| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.015 to 0.065 |  |  |  |  | extracted leaves |
+| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.025 to 0.061 |  |  |  |  | extracted leaves |
 | channel residual from its range line, trim codes loaded (`whole`) | 0.05 ns | 0.009 | 0.015 | 0.031 | 0.010 | 0.007 | extracted leaves |
 | OUT movement before a reset strobe (`whole`) | 0.05 mV | 0.0001 | 0.0001 | 0.0011 | 0.0016 | 0.0000 | extracted leaves |
-| first write after a range change (`rangestep`) | 0.1 mV | 0.009 | 0.012 | 0.005 | 0.050 | 0.000 | extracted leaves |
+| first write after a range change (`rangestep`) | 0.1 mV | 0.004 | 0.011 | 0.005 | 0.051 | 0.000 | extracted leaves |
 | lv device voltage less VDD (`whole`) | 0.15 V | 0.121 | 0.146 | 0.111 | 0.102 | 0.141 | extracted leaves |
 | switch gates both high at a change, shortest (`overlap`) | 50 ps min | 147 | 230 | 112 | 184 | 126 | extracted leaves |
 | switch gates both high at a change, longest (`overlap`) | 300 ps | 171 | 260 | 134 | 210 | 143 | extracted leaves |
 | slowest switch-gate edge (`overlap`) | 150 ps | 79 | 111 | 62 | 108 | 58 | extracted leaves |
 | one trim code at the hold node (`trim`), open | 0.37 to 0.45 mV | 0.410 | 0.367 | 0.454 | 0.372 | 0.448 | extracted leaves |
 | full trim code at the hold node (`trim`) | 11 mV min | 12.72 | 11.37 | 14.09 | 11.54 | 13.89 | extracted leaves |
-| trim DNL from the bit weights (`trim`) | 0.5 LSB | 0.14 | 0.15 | 0.16 | 0.16 | 0.14 | extracted leaves |
+| trim DNL from the bit weights (`trim`) | 0.5 LSB | 0.15 | 0.14 | 0.16 | 0.16 | 0.14 | extracted leaves |
 | held node while another channel steps the full code (`trim`) | 0.05 mV | 0.0006 | 0.0006 | 0.0005 | 0.0006 | 0.0006 | extracted leaves |
-| spread at 5 ns after the trim search, 5 mismatch samples (`trimsearch`) | 1 LSB | 0.58 to 0.77 |  |  |  |  | extracted leaves |
+| spread at 5 ns after the trim search, 5 mismatch samples (`trimsearch`) | 1 LSB | 0.58 to 0.79 |  |  |  |  | extracted leaves |
 
 Every row simulates all six leaves from their extracted layouts (capacitance only), the eight trim
 banks included. Only the top level joining them is still the hand-written netlist with estimated
@@ -152,7 +158,7 @@ node by 0.410 mV at tt (0.367 to 0.454 mV over the corners, following VDD), the 
 the eight codes, loaded through a serial port, and moves a channel's code only while it precharges,
 so a held result never moves (`doc/sequencer.rst`). A trim search under five mismatch samples at tt
 (`trimsearch`) reads every channel at 5 ns, sets the codes and reads again: the spread falls from
-0.67 to 1.12 mV (1.6 to 2.8 codes) to 0.24 to 0.31 mV (0.58 to 0.77 codes). How a back-end computes
+0.67 to 1.12 mV (1.6 to 2.8 codes) to 0.24 to 0.32 mV (0.58 to 0.79 codes). How a back-end computes
 its codes is in `doc/model.rst`.
 
 ![Trim DAC at tt](doc/trim_tt.png)
@@ -200,15 +206,14 @@ which none of these is, so "DRC clean" here means clean in everything else.
 
 | block | area (um2) | extracted wiring (fF) | rows at tt, ss_cold, ff_hot | fault |
 |---|---|---|---|---|
-| `isrc` | 2,393 | 171 | `range_change` 0.011, 0.045, 0.001 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
-| `steer` | 244 | 21 | `hold_crosstalk` 0.030, 0.025, 0.081 mV |  |
+| `isrc` | 2,393 | 171 | `range_change` 0.011, 0.010, 0.003 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
+| `steer` | 244 | 21 | `hold_crosstalk` 0.031, 0.025, 0.081 mV |  |
 | `rsff` | 718 | 67 | `switch_overlap_min` 162, 253, 123 ps |  |
 | `holdarray` | 73,576 | 3789 | `hold_crosstalk` 0.001, 0.000, 0.110 mV | `mirrored_column.patch`, caught by LVS |
 | `readout` | 748 | 80 | `read_settling` 13.4, 15.3, 9.7 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
-| `trimdac` | 2,755 | 354 | `trim_dnl` 0.148, 0.141, 0.158 LSB |  |
+| `trimdac` | 2,755 | 354 | `trim_dnl` 0.148, 0.140, 0.157 LSB |  |
 
-The areas, wiring and rows are from the clean-clone run of commit 0e2cbe5, whose circuits and
-layouts are those of the run above.
+The areas, wiring and rows are from the clean-clone run of commit 62a0950 above.
 
 The six leaves add up to 80,434 um2 with one trim DAC, and 99,719 um2 with the eight the IP needs,
 not counting the wiring between them. `holdarray` grew by 9.6 um of height for the eight shielded
