@@ -174,8 +174,11 @@ VDD. The `whole` bench runs the sequencer in Icarus through ngspice's d_cosim, w
 START, STOP and the trim port from the bench. It loads distinct codes into the eight channels
 before it writes and a second set while range 2 writes, and takes each channel's code off its
 reading with one step fitted to all sixteen readings, so the function and residual rows cover the
-trimmed chain and the logic at every corner, and every
-other bench drives the control lines as the sequencer does, idle states included. Its own bench
+trimmed chain and the logic at every corner. The other benches drive the control lines from
+`ringstore/schedule.py`, in the sequencer's slots and order but not on all of its edges: CLR is a
+2 ns pulse where the RTL holds it high until shortly before the next START, and WSEL rises and PRE
+falls a few nanoseconds away from the RTL's times. No bench yet writes one slot after a given-up
+over-range result, the normal case of continuous writing. Both are later work. Its own bench
 (`seq`) replays random and directed sequences through an event model of the core built on the
 numpy model, and an Icarus test checks that no output is unknown after reset. The kit's stock
 OpenROAD flow places and routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flow`).
