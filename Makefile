@@ -52,7 +52,9 @@ build/cosim/sequencer.vvp: rtl/sequencer.sv benches/cosim/sequencer_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-build/stim/whole.json: ringstore/schedule.py | setup
+# the continuous-writing stimulus runs the sequencer's RTL in Icarus
+build/stim/whole.json: ringstore/schedule.py ringstore/seqbench.py ringstore/seqcheck.py rtl/sequencer.sv \
+  benches/seq/seq_tb.sv | setup
 	$(PY) -m ringstore.schedule build/stim
 
 # the whole converter at typical, printing the readings of both ranges

@@ -164,6 +164,40 @@ def linearity(columns, record):
     return figures
 
 
+# a precharge of one slot, as continuous writing gives a channel after its result is given up
+ONE_SLOT_NS = SLOT_NS + 1.0
+
+
+def continuous(columns, record):
+    """Each range's readings against their best-fit line, as in linearity, and how far each hold
+    node still was from VDD when a precharge of one slot ended: after an over-range result given up,
+    and after a hit."""
+    reads = record["reads"]
+    values = readings(columns, reads)
+    groups = by_range(reads, values)
+    if sorted(groups) != [1, 2] or any(len(intervals) < 3 for intervals, _ in groups.values()):
+        raise measure.MeasurementError("continuous needs three or more readings in each range")
+    figures = {}
+    for range_, (intervals, readings_v) in sorted(groups.items()):
+        figures[f"r{range_}_dev_ns"] = measure.deviation_ns(intervals, readings_v)
+        figures[f"r{range_}_slope_mv_ns"] = measure.line_fit(intervals, readings_v)[0] * 1e3
+    for read, value in zip(reads, values):
+        figures[f"r{read['write']['range']}_ch{read['channel']}_mv"] = value * 1e3
+    t = columns["time"]
+    left = {"over_range": [], "hit": []}
+    for write in record["writes"]:
+        if write["after"] in left and write["precharge_ns"] <= ONE_SLOT_NS:
+            when = write["pre_fall_ns"] * NS
+            vdd = measure.value_at(t, columns["v(vdd)"], when)[0]
+            node = measure.value_at(t, columns[f"v(xdut.h{write['channel']})"], when)[0]
+            left[write["after"]].append((vdd - node) * 1e3)
+    if not left["over_range"] or not left["hit"]:
+        raise measure.MeasurementError("continuous needs one-slot precharges after an over-range result and after a hit")
+    figures["left_over_range_mv"] = max(left["over_range"])
+    figures["left_hit_mv"] = max(left["hit"])
+    return figures
+
+
 def spread(columns, record):
     """Spread of the first pass; the second pass reads in the opposite order, and order_mv is the
     largest change of a channel's reading between the two."""
@@ -355,7 +389,7 @@ def noise(folder):
 
 FIGURES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
            "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
-           "overlap": overlap, "trim": trim, "noise": None}
+           "overlap": overlap, "trim": trim, "continuous": continuous, "noise": None}
 
 
 def main(argv):

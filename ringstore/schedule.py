@@ -2,6 +2,8 @@
 
 import json
 import sys
+import tempfile
+from bisect import bisect_right
 from pathlib import Path
 
 NS = 1e-9
@@ -379,6 +381,234 @@ def whole():
     return bench
 
 
+# Continuous writing takes its control lines from the sequencer itself. The bench's inputs run through
+# rtl/sequencer.sv in Icarus, and each change of a line in the log becomes a PWL edge 0.4 ns after its
+# clock edge, as in the co-simulation, without the co-simulation's cost.
+OUTPUT_DELAY_NS = 0.4
+INPUT_CHANGE_EDGE = 5
+RESET_EDGES = 3
+IDLE_CROSSINGS = 4
+LOG_LINES = (["RANGE", "CLR", "RRST", "REN"] + [f"{name}{k}" for name in ("PRE", "WSEL", "RSEL")
+                                                 for k in range(8)]
+             + [f"TRIM{k}_{bit}" for k in range(8) for bit in range(TRIM_BITS)])
+
+# Every channel's window ends over range a slot before its precharge, except channel 4, which holds a
+# short result, and the next pass writes the seven intervals of each range across channels 1 to 7.
+# Channel 0 writes again in the next pass too, and its result is given up when channel 7 is written.
+CONTINUOUS_FIRST_PASS = {4: 5.0}
+CONTINUOUS_R1_NS = [15.0, 5.0, 20.0, 10.0, 17.5, 7.5, 12.5]
+CONTINUOUS_R2_NS = [25.0, 5.0, 35.0, 15.0, 30.0, 10.0, 20.0]
+CONTINUOUS_GIVEN_UP_NS = 12.0
+
+
+class SequencerDrive:
+    """The sequencer's inputs edge by edge, edge i at 5 i ns as in its own testbench, with a bunch
+    crossing every ten edges once the BX stream runs. RUN, RANGE_SEL and READ_REQ change 25 ns after
+    a START, as the chip's controller would change them."""
+
+    def __init__(self):
+        from ringstore import seqcheck
+
+        self.seqcheck = seqcheck
+        self.rows = []
+        self.intervals = {}
+        self.rst_n, self.run, self.range_sel, self.read_req, self.trim_rst_n = 0, 0, 0, 0, 0
+        self.step()
+        self.trim_rst_n = 1
+        self.step(RESET_EDGES)
+        self.rst_n = 1
+        self.step(2)
+        self.log = None
+
+    def step(self, count=1, bx=0):
+        for _ in range(count):
+            self.rows.append((self.rst_n, bx, self.run, self.range_sel, self.read_req, self.trim_rst_n, 0, 0))
+
+    def crossing(self, interval_ns, request=False, **levels):
+        """One slot: the BX edge, with STOP interval_ns after START (None for none), and any of run
+        and range_sel changed at the fifth edge."""
+        self.intervals[len(self.rows)] = interval_ns
+        self.step(bx=1)
+        self.step(INPUT_CHANGE_EDGE - 1)
+        for name, value in levels.items():
+            setattr(self, name, value)
+        self.read_req = int(request)
+        self.step(2)
+        self.read_req = 0
+        self.step(SLOT_PERIODS - INPUT_CHANGE_EDGE - 2)
+
+    def stimulus(self):
+        return self.seqcheck.Stimulus(self.rows, self.intervals)
+
+    def run_rtl(self, folder):
+        """The sequencer's log for these inputs, refused if its own checker finds a failure."""
+        from ringstore import seqbench
+
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        program = seqbench.compile_bench(folder, seqbench.BENCH, "seq_tb")
+        stimulus = self.stimulus()
+        stimulus.validate()
+        stim_path, log_path = folder / "continuous.stim", folder / "continuous.log"
+        stim_path.write_text(stimulus.text())
+        log_path.unlink(missing_ok=True)
+        done = seqbench.run_tool(["vvp", "-n", str(program), f"+stim={stim_path}", f"+log={log_path}"],
+                                 folder, "the sequencer on the continuous-writing inputs")
+        if done.returncode != 0 or not log_path.exists():
+            raise SequenceError(f"the sequencer's testbench failed:\n{done.stdout}{done.stderr}")
+        text = log_path.read_text()
+        result = self.seqcheck.check(stimulus, text, seqbench.model_reading())
+        if result.failures:
+            raise SequenceError("the sequencer's checker refuses the continuous-writing inputs:\n"
+                                + "\n".join(result.failures[:10]))
+        self.log = self.seqcheck.parse_log(text)
+
+    # the log, line by line and in the bench's time
+    @staticmethod
+    def line_level(values, line):
+        if line.startswith("TRIM"):
+            channel, bit = line[4:].split("_")
+            return values[f"TRIM{channel}"] >> int(bit) & 1
+        for name in ("PRE", "WSEL", "RSEL"):
+            if line.startswith(name):
+                return values[name] >> int(line[len(name):]) & 1
+        return values[line]
+
+    def edges(self, line):
+        """Initial level and (time_ns, new level) of each change, in the bench's time."""
+        records = self.log.records
+        initial = self.line_level(records[0][1], line)
+        changes, level = [], initial
+        for time_ps, values in records[1:]:
+            value = self.line_level(values, line)
+            if value != level:
+                changes.append((time_ps / 1000 + OUTPUT_DELAY_NS, value))
+                level = value
+        return initial, changes
+
+    def state_at(self, time_ns):
+        """The sequencer's outputs as they reach the IP at time_ns."""
+        times = [time_ps / 1000 + OUTPUT_DELAY_NS for time_ps, _ in self.log.records]
+        index = max(bisect_right(times, time_ns) - 1, 0)
+        return self.log.records[index][1]
+
+    @property
+    def stop_ns(self):
+        return len(self.rows) * CLOCK_NS + SLOT_NS
+
+    def starts(self):
+        return [(edge * CLOCK_NS + START_AFTER_BX_NS, interval) for edge, interval in sorted(self.intervals.items())]
+
+    def pwl(self, line, node, initial, changes):
+        level = "{vdd}"
+        points = [f"0 {level if initial else 0}"]
+        for t, value in changes:
+            before, after = (0, level) if value else (level, 0)
+            points.append(f"{t:.3f}n {before} {t + EDGE_NS:.3f}n {after}")
+        rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+        return f"V{line.lower()} {node} 0 PWL(" + "\n+ ".join(rows) + ")"
+
+    def spice(self):
+        lines = []
+        for line in LOG_LINES:
+            if not line.startswith("TRIM"):
+                lines.append(self.pwl(line, f"s_{line.lower()}", *self.edges(line)))
+        start, stop = [], []
+        for t, interval in self.starts():
+            start.append((t, 1))
+            start.append((t + PULSE_NS, 0))
+            if interval is not None:
+                stop.append((t + interval, 1))
+                stop.append((t + interval + PULSE_NS, 0))
+        lines.append(self.pwl("START", "s_start", 0, start))
+        lines.append(self.pwl("STOP", "s_stop", 0, sorted(stop)))
+        lines += trim_drivers({line: self.edges(line) for line in LOG_LINES if line.startswith("TRIM")},
+                              lambda line, node: self.pwl(line, node, *self.edges(line)))
+        lines.append(f".param tstop={self.stop_ns:.1f}n")
+        return "\n".join(lines) + "\n"
+
+    def writes(self):
+        """Each START that meets CLR low and one WSEL high, with its channel, range and interval, and
+        the PRE fall that ended the channel's precharge before it."""
+        writes = []
+        for t, interval in self.starts():
+            state = self.state_at(t)
+            wsel = state["WSEL"]
+            if state["CLR"]:
+                continue
+            if wsel == 0 or wsel & (wsel - 1):
+                raise SequenceError(f"START at {t:.1f} ns meets CLR low with WSEL {wsel:08b}")
+            channel = wsel.bit_length() - 1
+            falls = [time for time, level in self.edges(f"PRE{channel}")[1] if not level and time < t]
+            if not falls:
+                raise SequenceError(f"channel {channel} is written at {t:.1f} ns without a precharge before")
+            rises = [time for time, level in self.edges(f"PRE{channel}")[1] if level and time < falls[-1]]
+            previous = [w for w in writes if w["channel"] == channel]
+            writes.append({"channel": channel, "range": 2 if state["RANGE"] else 1, "interval_ns": interval,
+                           "start_ns": t, "pre_fall_ns": falls[-1],
+                           "precharge_ns": falls[-1] - rises[-1] if rises else falls[-1],
+                           "after": ("none" if not previous else "over_range"
+                                     if previous[-1]["interval_ns"] is None else "hit")})
+        return writes
+
+    def reads(self, writes):
+        """One read a SAMPLE_SIGNAL, after its SAMPLE_RESET, paired with the newest write before it of
+        the channel whose RSEL is high."""
+        resets = [t for t, level in self.edges("SAMPLE_RESET")[1] if level]
+        signals = [t for t, level in self.edges("SAMPLE_SIGNAL")[1] if level]
+        reads = []
+        for signal in signals:
+            reset = max((t for t in resets if t < signal), default=None)
+            rsel = self.state_at(signal)["RSEL"]
+            if reset is None or rsel == 0 or rsel & (rsel - 1):
+                raise SequenceError(f"read at {signal:.1f} ns without its reset strobe or with RSEL {rsel:08b}")
+            channel = rsel.bit_length() - 1
+            written = [w for w in writes if w["channel"] == channel and w["start_ns"] < reset]
+            if not written:
+                raise SequenceError(f"channel {channel} is read at {signal:.1f} ns and was never written")
+            edge_ns = EDGE_NS / 2
+            reads.append({"channel": channel, "write": written[-1], "reset_ns": reset + edge_ns,
+                          "sample_ns": signal + edge_ns,
+                          "rsel_ns": [t for t, level in self.edges(f"RSEL{channel}")[1] if level and t < signal][-1]})
+        return reads
+
+    def record(self):
+        writes = self.writes()
+        return {"stop_ns": self.stop_ns, "writes": writes, "reads": self.reads(writes),
+                "crossings": [{"start_ns": t, "interval_ns": interval} for t, interval in self.starts()]}
+
+
+def continuous(folder=None):
+    """Continuous writing in each range, as the sequencer runs it on a wire that rarely sees a hit.
+    After reset and a few idle slots with RUN low, every slot writes: a first pass over the eight
+    channels ends over range everywhere but on channel 4, so each channel of the second pass is
+    written one slot after a result was given up. A read request in the last slot reads channels 1
+    to 7, and RUN stays low across the range change that follows. START and STOP keep coming
+    whenever the sequencer does not write."""
+    bench = SequencerDrive()
+    for number in range(IDLE_CROSSINGS):
+        bench.crossing(IGNORED_INTERVAL_NS if number % 2 else None, run=int(number == IDLE_CROSSINGS - 1))
+    for range_, intervals in ((1, CONTINUOUS_R1_NS), (2, CONTINUOUS_R2_NS)):
+        for channel in range(8):
+            bench.crossing(CONTINUOUS_FIRST_PASS.get(channel))
+        for channel, interval in enumerate([CONTINUOUS_GIVEN_UP_NS] + intervals):
+            bench.crossing(interval, request=channel == 7)
+        # RUN goes low in the readout, so RANGE moves at the first edge -1 after it; RUN comes back a
+        # slot later and the sequencer waits one more before it writes
+        last = range_ == 2
+        slots = readout_slots(7) + (1 if last else 2)
+        for slot in range(slots):
+            levels = {}
+            if slot == 0:
+                levels = {"run": 0, "range_sel": 1}
+            elif slot == readout_slots(7) and not last:
+                levels = {"run": 1}
+            bench.crossing(IGNORED_INTERVAL_NS if slot % 2 else None, **levels)
+    with tempfile.TemporaryDirectory() as work:
+        bench.run_rtl(folder or work)
+    return bench
+
+
 def readout(seq, channels):
     """A readout as the sequencer runs it: REN lead, one read slot a channel, REN down."""
     seq.begin_readout()
@@ -580,14 +810,14 @@ def supply():
 
 BENCHES = {"whole": whole, "linearity": linearity, "spread": spread, "droop": droop,
            "xtalk": xtalk, "settle": settle, "power": power, "supply": supply, "rangestep": rangestep,
-           "overlap": overlap, "trim": trim}
+           "overlap": overlap, "trim": trim, "continuous": continuous}
 
 
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, build in BENCHES.items():
-        seq = build()
+        seq = build(folder / "sequencer") if build is continuous else build()
         header = f"* {name} stimulus, generated by ringstore/schedule.py; do not edit\n"
         (folder / f"{name}.spice").write_text(header + seq.spice())
         (folder / f"{name}.json").write_text(json.dumps(seq.record(), indent=1) + "\n")

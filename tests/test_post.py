@@ -473,3 +473,77 @@ def test_trim_refuses_a_record_without_every_bit():
     record["writes"] = [w for w in record["writes"] if w["code"] != 4]
     with pytest.raises(measure.MeasurementError):
         post.trim(trim_columns(schedule.trim().record(), TRIM_STEPS_MV), record)
+
+
+@pytest.fixture(scope="module")
+def continuous_record():
+    return schedule.continuous().record()
+
+
+def continuous_columns(record, reading_of, left_of=lambda write: 0.0, vdd=1.08):
+    """OUT as out_waveform gives it, VDD, and every hold node at VDD except left_of(write) below it
+    over the nanosecond around the end of each write's precharge."""
+    columns = out_waveform(record, reading_of)
+    t = columns["time"]
+    grid = np.union1d(t, np.arange(0.0, record["stop_ns"] * NS, 0.25 * NS))
+    columns = {"time": grid, "v(out)": np.interp(grid, t, columns["v(out)"]), "v(vdd)": np.full(grid.size, vdd)}
+    for channel in range(8):
+        node = np.full(grid.size, vdd)
+        for write in record["writes"]:
+            if write["channel"] == channel:
+                near = np.abs(grid - write["pre_fall_ns"] * NS) <= 0.5 * NS
+                node[near] = vdd - left_of(write) * 1e-3
+        columns[f"v(xdut.h{channel})"] = node
+    return columns
+
+
+def test_continuous_reports_zero_for_a_straight_line(continuous_record):
+    figures = post.continuous(continuous_columns(continuous_record, ideal), continuous_record)
+    assert figures["r1_dev_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["r2_dev_ns"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["r1_slope_mv_ns"] == pytest.approx(14.0 * post.READ_GAIN, rel=1e-4)
+
+
+@pytest.mark.parametrize("range_", [1, 2])
+def test_continuous_reads_an_offset_middle_channel_as_six_sevenths_of_it(continuous_record, range_):
+    # the middle interval of seven sits at the mean, so the line's slope stays and the point keeps
+    # six sevenths of its offset
+    middle = float(np.mean(schedule.CONTINUOUS_R1_NS if range_ == 1 else schedule.CONTINUOUS_R2_NS))
+    slope = post.HOLD_SLOPE_MV_NS[range_] * 1e-3 * post.READ_GAIN
+
+    def offset(write):
+        extra = 0.3 * slope * 7 / 6 if write["range"] == range_ and write["interval_ns"] == middle else 0.0
+        return ideal(write) + extra
+
+    figures = post.continuous(continuous_columns(continuous_record, offset), continuous_record)
+    assert figures[f"r{range_}_dev_ns"] == pytest.approx(0.3, rel=1e-3)
+    assert figures[f"r{3 - range_}_dev_ns"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_continuous_takes_the_worst_node_left_after_one_slot_of_each_kind(continuous_record, first):
+    writes = [w for w in continuous_record["writes"] if w["precharge_ns"] < 60.0]
+    over = [w for w in writes if w["after"] == "over_range"]
+    hits = [w for w in writes if w["after"] == "hit"]
+    big, small = (over[0], over[-1]) if first else (over[-1], over[0])
+
+    def left(write):
+        if write is big:
+            return 5.5
+        if write is small:
+            return 2.0
+        return 0.6 if write in hits else 1.0
+
+    figures = post.continuous(continuous_columns(continuous_record, ideal, left), continuous_record)
+    assert figures["left_over_range_mv"] == pytest.approx(5.5, rel=1e-6)
+    assert figures["left_hit_mv"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_continuous_refuses_a_record_without_both_ranges(continuous_record):
+    record = dict(continuous_record, reads=[r for r in continuous_record["reads"] if r["write"]["range"] == 1])
+    with pytest.raises(measure.MeasurementError):
+        post.continuous(continuous_columns(continuous_record, ideal), record)
+    columns = continuous_columns(continuous_record, ideal)
+    del columns["v(vdd)"]
+    with pytest.raises(KeyError):
+        post.continuous(columns, continuous_record)

@@ -249,3 +249,95 @@ def test_whole_raises_run_after_the_last_slot_edge_before_its_first_write():
     edge = first_write - schedule.START_AFTER_BX_NS - schedule.CLOCK_NS
     # the slot edge before it starts no write, the one of the first write does
     assert edge - schedule.SLOT_NS < run_rise < edge
+
+
+@pytest.fixture(scope="module")
+def continuous():
+    return schedule.continuous()
+
+
+def test_continuous_writes_every_slot_one_slot_after_each_result_is_given_up(continuous):
+    writes = continuous.record()["writes"]
+    assert [w["channel"] for w in writes] == list(range(8)) * 4
+    for range_, intervals in ((1, schedule.CONTINUOUS_R1_NS), (2, schedule.CONTINUOUS_R2_NS)):
+        first, second = [w for w in writes if w["range"] == range_][:8], [w for w in writes if w["range"] == range_][8:]
+        assert [w["interval_ns"] for w in first] == [None] * 4 + [5.0] + [None] * 3
+        assert [w["interval_ns"] for w in second] == [schedule.CONTINUOUS_GIVEN_UP_NS] + intervals
+        assert [w["after"] for w in second] == ["over_range"] * 4 + ["hit"] + ["over_range"] * 3
+        for a, b in zip(writes, writes[1:]):
+            if a["range"] == b["range"] == range_ and b in second:
+                assert b["start_ns"] - a["start_ns"] == pytest.approx(schedule.SLOT_NS)
+        for write in second:
+            assert write["precharge_ns"] == pytest.approx(schedule.SLOT_NS)
+            # PRE falls on edge -1, 0.4 ns after the clock edge, and START comes 0.5 ns after edge 0
+            assert write["start_ns"] - write["pre_fall_ns"] == pytest.approx(5.1)
+    # after reset and after the readout the first pass comes from a long precharge
+    assert all(w["precharge_ns"] > 4 * schedule.SLOT_NS for w in writes[:8] + writes[16:24])
+
+
+def test_continuous_reads_channels_1_to_7_of_each_second_pass_in_write_order(continuous):
+    record = continuous.record()
+    reads = record["reads"]
+    assert [r["channel"] for r in reads] == list(range(1, 8)) * 2
+    second = [w for w in record["writes"][8:16] + record["writes"][24:32] if w["channel"]]
+    assert [r["write"] for r in reads] == second
+    for read in reads:
+        assert read["sample_ns"] - read["reset_ns"] == pytest.approx(11 * schedule.CLOCK_NS)
+        assert read["reset_ns"] < read["rsel_ns"] < read["sample_ns"]
+
+
+def test_continuous_lines_follow_the_sequencer_rules(continuous):
+    def level(line, t):
+        initial, changes = continuous.edges(line)
+        value = initial
+        for time, new in changes:
+            if time <= t:
+                value = new
+        return value
+
+    starts = [t for t, _ in continuous.starts()]
+    writes = continuous.record()["writes"]
+    written = {w["start_ns"] for w in writes}
+    for t in starts:
+        assert level("CLR", t) == (0 if t in written else 1)
+    ren = continuous.edges("REN")[1]
+    assert [value for _, value in ren] == [1, 0, 1, 0]
+    for t, _ in ren:
+        assert level("RRST", t - 0.05) == 1 and level("RRST", t + 0.2) == 1
+        assert all(level(f"RSEL{k}", t + 0.2) == 0 for k in range(8))
+    first_rsel = min(r["rsel_ns"] for r in continuous.record()["reads"])
+    assert first_rsel - ren[0][0] >= schedule.REN_LEAD_NS
+    assert level("RANGE", writes[15]["start_ns"]) == 0 and level("RANGE", writes[16]["start_ns"]) == 1
+    range_change = continuous.edges("RANGE")[1][0][0]
+    assert writes[16]["start_ns"] - range_change > 2 * schedule.SLOT_NS
+    # idle after reset and at the end: CLR and RRST high, REN low, every PRE high
+    for t in (1.0, starts[2], continuous.stop_ns - 1.0):
+        assert level("CLR", t) == 1 and level("RRST", t) == 1 and level("REN", t) == 0
+    assert all(level(f"PRE{k}", continuous.stop_ns - 1.0) == 1 for k in range(8))
+
+
+def test_continuous_pwl_puts_each_edge_of_the_log_a_delay_after_its_clock_edge(continuous):
+    text = continuous.spice()
+    assert "Vwsel3 s_wsel3 0 PWL(0 0 " in text
+    for write in continuous.record()["writes"][:2]:
+        rise = write["start_ns"] - schedule.START_AFTER_BX_NS - schedule.CLOCK_NS + schedule.OUTPUT_DELAY_NS
+        assert f"{rise:.3f}n 0 {rise + schedule.EDGE_NS:.3f}n {{vdd}}" in text
+    assert text.count("xb_trim_low") == 1 and "xb_trim_high" not in text
+
+
+def test_continuous_refuses_a_bx_without_its_interval_and_a_log_the_checker_fails(tmp_path, monkeypatch):
+    bench = schedule.SequencerDrive()
+    bench.crossing(None, run=1)
+    bench.crossing(5.0)
+    bench.step(bx=1)
+    with pytest.raises(ValueError):
+        bench.run_rtl(tmp_path)
+
+    from ringstore import seqcheck
+
+    bench = schedule.SequencerDrive()
+    bench.crossing(None, run=1)
+    bench.crossing(5.0)
+    monkeypatch.setattr(seqcheck, "check", lambda *args: seqcheck.Result(failures=["0.0 ns: planted"]))
+    with pytest.raises(schedule.SequenceError, match="planted"):
+        bench.run_rtl(tmp_path)
