@@ -137,35 +137,45 @@ def driver(x, y0):
     return pad, (x + 0.66, y0 + 4.5)
 
 
+# PRE pair length: the longest that restores an over-range node within one slot at ss, 125 C and
+# 1.08 V, because a shorter pair leaks more at ff and 125 C
+PRE_LENGTH = 0.4
+PRE_PITCH = 0.38 + PRE_LENGTH
+# the hold tap, the bottom device's middle diffusion, stays midway between two column taps
+HOLD_TAP_X = 3.69
+
+
 def precharge(x, y0):
     """PRE pair and its dummy at one pitch: top (x) from VDD to pre_mid, bottom from pre_mid to H,
     dummy (every diffusion on pre_mid) right of the bottom device."""
-    xb, xd = x + 2.66, x + 5.32
+    middle, far = 0.07 + PRE_PITCH, 0.07 + 2 * PRE_PITCH
+    xb, xd = x + HOLD_TAP_X - middle - 0.08, x + 5.32
     for device_x in (x, xb, xd):
-        place(pmos(4, 2, 0.5), device_x, y0 + Y_P)
+        place(pmos(4, 2, PRE_LENGTH), device_x, y0 + Y_P)
+    gate_end = 0.34 + PRE_PITCH + PRE_LENGTH
 
     # pair gates
-    box("poly", x - 0.1, y0 + Y_BAR - 0.16, xb + 1.72, y0 + Y_P - 0.18)
+    box("poly", x - 0.1, y0 + Y_BAR - 0.16, xb + gate_end, y0 + Y_P - 0.18)
     box("cont", x + 0.0, y0 + Y_BAR - 0.08, x + 0.16, y0 + Y_BAR + 0.08)
     box("m1", x - 0.05, y0 + Y_BAR - 0.13, x + 0.21, y0 + Y_BAR + 0.13)
 
     # dummy gate, contact on the right towards the late inverter
-    box("poly", xd + 0.34, y0 + Y_BAR - 0.16, xd + 2.16, y0 + Y_P - 0.18)
-    box("cont", xd + 1.90, y0 + Y_BAR - 0.08, xd + 2.06, y0 + Y_BAR + 0.08)
-    box("m1", xd + 1.85, y0 + Y_BAR - 0.13, xd + 2.11, y0 + Y_BAR + 0.13)
+    box("poly", xd + 0.34, y0 + Y_BAR - 0.16, xd + gate_end + 0.44, y0 + Y_P - 0.18)
+    box("cont", xd + gate_end + 0.18, y0 + Y_BAR - 0.08, xd + gate_end + 0.34, y0 + Y_BAR + 0.08)
+    box("m1", xd + gate_end + 0.13, y0 + Y_BAR - 0.13, xd + gate_end + 0.39, y0 + Y_BAR + 0.13)
 
     # pre_mid: bottom outer diffusions and all of the dummy's, one Metal1 comb
-    for finger in (0.07, 1.83):
+    for finger in (0.07, far):
         to_vdd(x + finger, y0, 2.0)
-    for finger in (xb + 0.07, xb + 1.83, xd + 0.07, xd + 0.95, xd + 1.83):
+    for finger in (xb + 0.07, xb + far, xd + 0.07, xd + middle, xd + far):
         box("m1", finger, y0 + Y_P + 1.0, finger + 0.16, y0 + Y_P + 2.55)
-    box("m1", xb + 0.07, y0 + Y_P + 2.3, xd + 1.99, y0 + Y_P + 2.55)
-    via("m1", "m2", x + 1.03, y0 + Y_P + 0.4)
+    box("m1", xb + 0.07, y0 + Y_P + 2.3, xd + far + 0.16, y0 + Y_P + 2.55)
+    via("m1", "m2", x + middle + 0.08, y0 + Y_P + 0.4)
     via("m1", "m2", xb + 0.15, y0 + Y_P + 0.4)
-    box("m2", x + 1.03, y0 + Y_P + 0.25, xb + 0.15, y0 + Y_P + 0.55)
+    box("m2", x + middle + 0.08, y0 + Y_P + 0.25, xb + 0.15, y0 + Y_P + 0.55)
 
-    via("m1", "m4", xb + 1.03, y0 + Y_P + 1.0)
-    return (x + 0.08, y0 + Y_BAR), (xd + 1.98, y0 + Y_BAR), (xb + 1.03, y0 + Y_P + 1.0)
+    via("m1", "m4", xb + middle + 0.08, y0 + Y_P + 1.0)
+    return (x + 0.08, y0 + Y_BAR), (xd + gate_end + 0.26, y0 + Y_BAR), (xb + middle + 0.08, y0 + Y_P + 1.0)
 
 
 def stack_hold(x, y0, stack_x):

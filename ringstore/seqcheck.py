@@ -46,7 +46,8 @@ TRIM_CHAIN_BITS = TRIM_CHANNELS * TRIM_BITS
 TRIM_CHAIN_MASK = (1 << TRIM_CHAIN_BITS) - 1
 
 # Event model of the core. OUT settles as one pole of 6 ns (1 mV from a full-scale step in 35 ns, the
-# read-settling budget) and PRE restores a node with the slowest time constant allowed, 7 ns. A reading
+# read-settling budget) and PRE restores a node with a time constant of 7 ns, so a slot of precharge
+# leaves 0.24 mV of an over-range window; what the transistors leave is the continuous bench's. A reading
 # must agree with the model within 1 mV (0.07 ns in range 1), well above what both leave after a
 # correct read slot and well below any misplaced edge or carried-over reading.
 TAU_OUT_PS = 6000.0
