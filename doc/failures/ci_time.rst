@@ -76,3 +76,16 @@ on 8 cores, and would take about 200 minutes on 2 cores. ``whole`` (103 CPU-minu
 corners), ``linearity`` (65) and ``spread`` (58, ten samples) make up more than half, and every
 bench of the whole chain costs about 30 ms of CPU a time point with the trim banks in. Halving CI's
 CPU without giving up a row needs fewer time points or a cheaper chain, not a looser step limit.
+
+Time-outs at commit 0353368
+---------------------------
+The clean-clone CI run of commit 0353368, the first with the ``continuous`` bench, ended in
+SIGNOFF FAIL after 1 hour 40 minutes and 670 CPU-minutes: every ``whole`` run, three ``linearity``
+runs and two ``model`` runs passed signoff's 30-minute time-out and gave no value. The circuit
+change of that commit does not account for it. Run alone, four at a time on the 8 cores, the ``tt``
+runs of commit 8ff9cb0 and of 0353368 took the same CPU (``linearity`` 1230 and 1231 s, and
+``whole`` past 1800 s in both, where it was killed), against about 20 minutes for ``whole`` at tt in
+the CI run of 62a0950. This machine was that much slower, and in CI the seven configurations start
+together and share the cores. ``signoff/ringstore.toml`` now sets ``patience = 3``, which triples
+every time-out. The ``continuous`` bench adds about 86 CPU-minutes over its five corners (17 a run
+in a run of its own).
