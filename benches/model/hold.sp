@@ -5,6 +5,12 @@
 * node as it does during a write.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+* Each analysis finds its operating point afresh, and plain Newton fails on this circuit, so every
+* one needs gmin stepping. At ss_cold and sf_cold_high, channel 3's point fails it with gmin cut by
+* the default factor of 10 a step, and ngspice's transient operating point ran on for over an hour
+* (doc/failures/model_hold_op.rst). A factor of 1.5 converges at every corner; it changes the
+* search, not the point.
+.option gminfactor=1.5
 vvdd VDD 0 {vdd}
 vvddr VDDR 0 {vddr}
 iref VDD iref 10u

@@ -77,15 +77,27 @@ corners), ``linearity`` (65) and ``spread`` (58, ten samples) make up more than 
 bench of the whole chain costs about 30 ms of CPU a time point with the trim banks in. Halving CI's
 CPU without giving up a row needs fewer time points or a cheaper chain, not a looser step limit.
 
-Time-outs at commit 0353368
----------------------------
-The clean-clone CI run of commit 0353368, the first with the ``continuous`` bench, ended in
-SIGNOFF FAIL after 1 hour 40 minutes and 670 CPU-minutes: every ``whole`` run, three ``linearity``
-runs and two ``model`` runs passed signoff's 30-minute time-out and gave no value. The circuit
-change of that commit does not account for it. Run alone, four at a time on the 8 cores, the ``tt``
-runs of commit 8ff9cb0 and of 0353368 took the same CPU (``linearity`` 1230 and 1231 s, and
-``whole`` past 1800 s in both, where it was killed), against about 20 minutes for ``whole`` at tt in
-the CI run of 62a0950. This machine was that much slower, and in CI the seven configurations start
-together and share the cores. ``signoff/ringstore.toml`` now sets ``patience = 3``, which triples
-every time-out. The ``continuous`` bench adds about 86 CPU-minutes over its five corners (17 a run
-in a run of its own).
+Time-outs at commits 0353368 and d0b8c24
+----------------------------------------
+The clean-clone run of ``.ci/run`` at commit 0353368, the first with the ``continuous`` bench, ended
+in SIGNOFF FAIL after 1 hour 40 minutes and 670 CPU-minutes: every ``whole`` run, three
+``linearity`` runs and two ``model`` runs passed signoff's 30-minute time-out and gave no value.
+Commit d0b8c24 tripled every time-out (``patience = 3``), and CI on it ran past its two hours. The
+two kinds of time-out had different causes, both seen in a clean-clone run of d0b8c24 here:
+
+- The ``model`` runs at ss_cold and sf_cold_high were stuck in the hold deck's operating point
+  (``doc/failures/model_hold_op.rst``). In the run of d0b8c24 the one at ss_cold, started 69 minutes
+  in, was still stuck an hour later; with the time-out tripled it could run for 90 minutes.
+- ``whole`` and ``linearity`` were slow, not stuck. In the same run ``whole`` took 43 to 53 minutes a
+  corner and ``linearity`` 22 to 34, eight runs at a time on the eight cores and the other six
+  configurations beside them, against about 20 minutes for ``whole`` in the run of 62a0950 on the
+  same decks. A run alone is faster: 1.5 us of ``linearity`` at tt took 162 s with nothing else
+  running, so the whole deck takes about 19 minutes alone and 34 with the cores shared.
+
+The hold deck now converges at every corner. ``patience`` is gone: ``whole``, ``linearity`` and
+``continuous`` have time-outs of their own (90, 60 and 45 minutes), and every other run keeps
+signoff's 30, so a stuck run fails in 30 minutes. signoff queues the runs in the order of the rows,
+so the ``continuous`` and ``trim_residual`` rows now come first among the project's rows: their
+runs, the longest after ``whole`` and ``linearity`` at 15 to 17 minutes and about 11 minutes a
+sample, start before the short ones, which fill the cores at the end. In the run of d0b8c24 they
+started 89 and 85 minutes in.
