@@ -237,7 +237,11 @@ least 2.5 ns before CLR, which the ranges' 20 ns and 35 ns leave with margin.
    PRE k+1   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
 
 In continuous writing the memory holds the seven latest results and the one in progress, because a
-channel is precharged for the whole slot before its write. A read request (or RUN low) stops writing
+channel is precharged for the whole slot before its write. On a wire most windows end over range,
+so most channels are written one slot after a given-up result of about 0.3 V. One slot restores
+the node to within 2.15 mV of VDD with slow devices at 125 C and 1.08 V, the worst case, and within
+0.26 to 0.99 mV elsewhere at 125 C and 1.08 V; the two continuous-writing rows below hold the
+linearity limits in that running state. A read request (or RUN low) stops writing
 at the next edge -1. REN then rises onto a bus that RRST holds at VDD, and 20 periods later the reads
 begin, oldest result first, one read slot of 22 periods (110 ns) each:
 
@@ -276,9 +280,11 @@ ngspice runs in which all six leaves (``isrc``, ``steer``, ``rsff``, ``holdarray
 the eight ``trimdac``) are their extracted layouts (capacitance only) and the top level joining them is the
 SPICE netlist with estimated wire loads, or, where marked "model", from ``ringstore/model.py``
 built from block runs at the same corner. The runs are ``.ci/run`` on a clean clone of commit
-62a0950 (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on commit
-57ddd2d, whose circuits the trim DAC left unchanged but for the hold capacitors. The slopes and intercepts come from the ``whole`` bench's fit over its eight channels in
-each range. Corners are named as in the table below.
+8dd763e (``signoff run signoff/ringstore.toml``) and, where named, ``signoff sim`` on commit
+57ddd2d, whose circuits differ from today's in the hold capacitors, which the trim DAC shrank, and
+the precharge pair, which commit 0353368 shortened. The slopes and intercepts come from the
+``whole`` bench's fit over its eight channels in each range. Corners are named as in the table
+below; the continuous-writing rows run each corner's devices and passives at 125 C and 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -351,47 +357,63 @@ each range. Corners are named as in the table below.
      - extracted, ``whole``
    * - intercept, range 1 (mV)
      -
+     - -4.36
+     - -2.80
      - -5.90
-     - -3.89
-     - -7.93
-     - -5.38
-     - -6.49
+     - -3.95
+     - -4.80
      - extracted, ``whole``
    * - intercept, range 2 (mV)
      -
-     - -5.97
-     - -4.18
-     - -7.84
-     - -5.47
-     - -6.55
+     - -4.42
+     - -3.09
+     - -5.80
+     - -4.04
+     - -4.86
      - extracted, ``whole``
    * - largest distance of a reading from its range's line (ns)
      - 0.05 (own)
      - 0.009
-     - 0.015
-     - 0.031
+     - 0.016
+     - 0.033
      - 0.010
      - 0.007
      - extracted, ``whole``
    * - deviation from the best-fit line, range 1, 5 to 20 ns (ns)
      - 0.25
-     - 0.002
-     - 0.009
      - 0.001
-     - 0.007
+     - 0.011
+     - 0.001
+     - 0.004
      - 0.001
      - extracted, ``linearity``
    * - deviation from the best-fit line, range 2, 5 to 35 ns (ns)
      - 0.35
      - 0.003
      - 0.002
-     - 0.014
+     - 0.015
      - 0.005
      - 0.002
      - extracted, ``linearity``
+   * - the same in continuous writing, range 1, each channel written one slot after a given-up result, each process at 125 C and 1.08 V (ns)
+     - 0.25 (own)
+     - 0.041
+     - 0.106
+     - 0.015
+     - 0.030
+     - 0.051
+     - extracted, ``continuous``
+   * - the same, range 2 (ns)
+     - 0.35 (own)
+     - 0.079
+     - 0.195
+     - 0.046
+     - 0.057
+     - 0.101
+     - extracted, ``continuous``
    * - gain spread over the eight channels at 18 ns, 10 mismatch samples (%)
      - 1
-     - 0.22 to 0.53
+     - 0.29 to 0.42
      -
      -
      -
@@ -399,7 +421,7 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - change of a reading between the two read orders, 10 mismatch samples (mV)
      - 0.1 (own)
-     - 0.025 to 0.061
+     - 0.022 to 0.051
      -
      -
      -
@@ -407,16 +429,16 @@ each range. Corners are named as in the table below.
      - extracted, ``spread``
    * - droop of a held channel in 5 us at 125 C (mV)
      - 10
-     - 1.12
-     - 0.33
-     - 5.41
-     - 0.59
-     - 2.37
+     - 2.00
+     - 0.35
+     - 6.78
+     - 1.10
+     - 3.19
      - extracted, ``droop``
    * - change of a held channel while the other seven are written (mV)
      - 2
      - 0.027
-     - 0.022
+     - 0.023
      - 0.077
      - 0.006
      - 0.023
@@ -425,9 +447,9 @@ each range. Corners are named as in the table below.
      - 50
      - 12.8
      - 14.8
-     - 10.3
+     - 10.2
      - 19.2
-     - 8.2
+     - 8.1
      - extracted, ``settle``
    * - movement of OUT over the 2 ns before a reset strobe (mV)
      - 0.05 (own)
@@ -440,9 +462,9 @@ each range. Corners are named as in the table below.
    * - first write after a range change against a settled one, at the hold node (mV)
      - 0.1 (own)
      - 0.004
-     - 0.011
-     - 0.005
-     - 0.051
+     - 0.013
+     - 0.004
+     - 0.022
      - 0.000
      - extracted, ``rangestep``
    * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
@@ -463,10 +485,10 @@ each range. Corners are named as in the table below.
      - extracted, ``noise`` (.noise estimate)
    * - model slope against the transistors, worse range (%)
      - 1
-     - 0.06
-     - 0.08
-     - 0.05
-     - 0.16
+     - 0.04
+     - 0.03
+     - 0.04
+     - 0.07
      - 0.03
      - model and extracted, ``model``
    * - largest voltage across an lv device, less VDD (V)
@@ -479,17 +501,17 @@ each range. Corners are named as in the table below.
      - extracted, ``whole``
    * - switch gates both high at a change, shortest (ps)
      - 50 min (own)
-     - 147
-     - 230
-     - 112
-     - 184
-     - 126
+     - 150
+     - 232
+     - 110
+     - 182
+     - 123
      - extracted, ``overlap``
    * - switch gates both high at a change, longest (ps)
      - 300 (own)
-     - 171
-     - 260
-     - 134
+     - 173
+     - 262
+     - 133
      - 210
      - 143
      - extracted, ``overlap``
@@ -527,23 +549,23 @@ each range. Corners are named as in the table below.
      - extracted, ``trim``
    * - change of a held node while another channel steps the full trim code (mV)
      - 0.05 (own)
-     - 0.0006
-     - 0.0006
-     - 0.0005
-     - 0.0006
-     - 0.0006
+     - 0.0007
+     - 0.0007
+     - 0.0007
+     - 0.0007
+     - 0.0007
      - extracted, ``trim``
    * - trim step at OUT, fitted over the sixteen readings with codes loaded (mV)
      -
      - 0.401
      - 0.360
-     - 0.441
-     - 0.363
+     - 0.440
+     - 0.362
      - 0.439
      - extracted, ``whole``
    * - spread of the eight readings at 5 ns before the trim search, 5 mismatch samples (mV)
      -
-     - 0.67 to 1.12
+     - 0.73 to 1.06
      -
      -
      -
@@ -551,7 +573,7 @@ each range. Corners are named as in the table below.
      - extracted, ``trimsearch``
    * - the same after the search (codes)
      - 1 (own)
-     - 0.58 to 0.79
+     - 0.51 to 0.81
      -
      -
      -
@@ -628,7 +650,7 @@ known yet.
      - two mirrored halves, Q and QB on equal wires
    * - ``holdarray``
      - 73,576
-     - 3789
+     - 3788
      - 32 capacitor units in mirrored column pairs within a dummy ring, ten slices along one edge
    * - ``readout``
      - 748
@@ -643,7 +665,7 @@ known yet.
      -
      - without the wiring between blocks
 
-From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 62a0950.
+From ``signoff run signoff/BLOCK.toml`` in the clean-clone run of commit 8dd763e.
 
 .. image:: layout_core.png
 
@@ -655,4 +677,4 @@ flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``
 The sequencer, with its trim registers, meets timing at 200 MHz with a 5 % derate: 0.354 ns of
 setup slack at the slow corner (1.08 V, 125 C) and 0.073 ns of hold slack at the fast corner
 (1.32 V, -40 C), routed with no violation (``flow`` bench, the clean-clone run of commit
-62a0950).
+8dd763e).

@@ -12,8 +12,8 @@ bench once it ran at every corner. G1 to G12 and T6 come from a review of the fi
 specification and of the trim DAC and macro plan, and H1 to H7 were found while repairing them and
 drawing ``rsff`` and ``readout``. T1 to T5 come from the same review of the trim plan and T7 to T9
 from a second reading of it against the sequencer, and J1 and J2 were found while building the
-trim DAC. The table keeps each finding, the fix that went into the plan or
-the design, and the bench or run that covers it now.
+trim DAC. K1 comes from the review of the drawn leaves. The table keeps each finding, the fix that
+went into the plan or the design, and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ the design, and the bench or run that covers it now.
        time, and the PRE pair's middle node stepped to 1.48 V at tt and decayed into the hold node
        over microseconds.
      - serious
-     - A PMOS dummy (4u/0.5u, source and drain on the middle node) driven one gate after the pair
+     - A PMOS dummy of the pair's size (source and drain on the middle node) driven one gate after the pair
        takes the pair's turn-off charge back (``doc/failures/read_order.rst``, attempt 4), drawn in
        every slice of ``holdarray``. G1 was the other part of the pass-to-pass offset.
      - Row ``read_order`` (``spread``, both read orders, ten mismatch samples at tt) and ``droop``
@@ -473,3 +473,9 @@ the design, and the bench or run that covers it now.
      - None in the plan's terms; the unit is set to balance the two misses, and the row stands
        printed as out of reach with its three attempts (``doc/failures/trimdac_lsb_window.rst``).
      - Row ``trim_lsb``, pending.
+   * - K1
+     - One slot of precharge left 5.6 mV of a given-up over-range result (ss, 125 C, 1.08 V):
+       0.511 ns off the range-2 line.
+     - serious
+     - PRE pair 4u/0.4u (``doc/failures/continuous_precharge.rst``).
+     - ``continuous`` rows: at most 0.195 ns (CI, 8dd763e).

@@ -101,3 +101,12 @@ so the ``continuous`` and ``trim_residual`` rows now come first among the projec
 runs, the longest after ``whole`` and ``linearity`` at 15 to 17 minutes and about 11 minutes a
 sample, start before the short ones, which fill the cores at the end. In the run of d0b8c24 they
 started 89 and 85 minutes in.
+
+The clean-clone run of ``.ci/run`` at commit 8dd763e, the first with these changes, passed in 101
+minutes on 8 cores and 775 CPU-minutes (``/usr/bin/time`` around ``.ci/run``). Every ``model`` run
+ended in about 11 minutes, the ``continuous`` runs started 65 to 75 minutes in and the trim search
+75 to 87, and the eight cores stayed busy until the last ``overlap`` and ``trim`` runs at 94 to 101
+minutes. Sampled every 5 s from the process table, ngspice took 176 CPU-minutes in ``whole``, 110 in
+``linearity``, 92 in ``continuous`` and 90 in ``spread``. CI thus ends inside its two hours only on 8
+cores: on 2 it would take between 3 and 6.5 hours, since a run alone needs about half the CPU that
+it needs with the cores shared.

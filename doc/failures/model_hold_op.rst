@@ -29,4 +29,11 @@ the 30 capacitances came out the same to the printed digit and the 30 leakage cu
 of 3 with ``itl1=500`` failed at sf_cold_high, and ``gminsteps=100``, ``noopiter`` or source stepping
 alone failed on the first cold point.
 
-The option is only in the hold deck: the other decks find their operating points without it.
+``signoff sim signoff/ringstore.toml model`` with the fixed deck met ``model_slope`` at ss_cold,
+sf_cold_high and tt, and in the clean-clone run of ``.ci/run`` at commit 8dd763e every ``model`` run
+ended in about 11 minutes with ``slope_err_pct`` 0.03 to 0.07 %.
+
+The option is only in the hold deck: the other decks of the model find their operating points
+without it. ``benches/leakage.sp``, a deck for ``doc/leakage.rst`` that no row runs, has the same
+trouble at tt and sf_cold_high at their own temperatures, with this option too, and is run at
+125 C there.

@@ -14,9 +14,9 @@ together within one code. The user's description of the IP is `doc/datasheet.rst
 
 ## Results
 
-`.ci/run` on a clean clone of commit 62a0950, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
-PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in 55
-minutes on 8 cores, 408 CPU-minutes in all. The six block configurations (`signoff/isrc.toml`,
+`.ci/run` on a clean clone of commit 8dd763e, under `env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=
+PDK_ROOT=$PDK_ROOT`, ran the tests and `signoff run` on every configuration in `signoff/` in 101
+minutes on 8 cores, 775 CPU-minutes in all. The six block configurations (`signoff/isrc.toml`,
 `signoff/steer.toml`, `signoff/rsff.toml`, `signoff/holdarray.toml`, `signoff/readout.toml` and
 `signoff/trimdac.toml`) end SIGNOFF PASS. `signoff/ringstore.toml` meets every row but one and ends
 SIGNOFF OPEN. The open row is the project's own `trim_lsb`: one trim code follows VDD, whose ratio
@@ -25,61 +25,69 @@ about 1 % at ss_cold and ff_hot (`doc/failures/trimdac_lsb_window.rst`). It stan
 `signoff/pending` with its best figure, beside the sixteen-deep memory, which is later work. In a
 lone clone the lock check has no locked limits beside the project to compare with and says so (N/A).
 
-CI now takes more than twice the CPU of the eight-deep CI before the trim DAC (172 CPU-minutes at
-commit 1d4942d), because the eight extracted trim banks add 216 transistors to every simulation of
-the whole chain (40 % more time per time point in a hand-run comparison of the `trim` bench at tt)
-and the trim and trim-search benches are new. Every bench of the whole chain costs about 30 ms of
-CPU a time point. The benches now step up to 2 ns across the flat holds between edges, which cut
-`linearity`'s points by a third and `spread`'s by a quarter at tt, but CI's total moved within the
-run-to-run scatter (52 minutes and 394 CPU-minutes at ff1d878). `doc/failures/ci_time.rst` gives
-what each bench's figures moved by, and what was tried and not kept: a larger step in `overlap` and
-`settle`, and `whole` at ngspice's usual truncation tolerance, which would have halved it but cut
-4 mV off the largest lv device voltage. Sampled from the process table in the run above, `whole`
-takes 103 CPU-minutes over its five corners, `linearity` 65 and `spread` 58. So CI misses its
-30-minute aim on 8 cores and would take about 200 minutes on a 2-core machine; halving its CPU
-without giving up a row is the next steps' work.
+CI is too slow. It misses its 30-minute aim on 8 cores by more than three times, and on a 2-core
+machine it would take between 3 and 6.5 hours (775 CPU-minutes, of which a run alone needs about
+half) against the two hours it is allowed; only with 8 cores does it end inside them. Every bench of
+the whole chain costs about 30 ms of CPU a time point with the eight trim banks in, most points fall
+on the control lines' edges, and the `whole` bench's co-simulated sequencer makes ngspice cut its
+truncation tolerance from 7 to 1. Sampled from the process table in the run above, `whole` takes 176
+CPU-minutes over its five corners, `linearity` 110, `continuous` 92 and `spread` 90 over its ten
+samples; eight runs sharing the eight cores each take about twice as long as one run alone.
+`doc/failures/ci_time.rst` gives what was tried: larger step limits on the flat holds (kept where
+the figures did not move), and `whole` at ngspice's usual tolerance, not kept because it cut 4 mV
+off the largest lv device voltage. A run stuck in an operating point held an earlier CI past its two
+hours (`doc/failures/model_hold_op.rst`); every run but `whole`, `linearity` and `continuous` now
+ends at 30 minutes. Halving CI's CPU without giving up a row, by driving the benches on the RTL's
+timing with fewer edges, is the next steps' work.
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
 |---|---|---|---|---|---|---|---|
 | channels read back within 0.5 ns, sequencer co-simulated (`whole`) | 16 | 16 | 16 | 16 | 16 | 16 | extracted leaves |
-| range 1 deviation from line (`linearity`) | 0.25 ns | 0.002 | 0.009 | 0.001 | 0.007 | 0.001 | extracted leaves |
-| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.002 | 0.014 | 0.005 | 0.002 | extracted leaves |
-| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.22 to 0.53 |  |  |  |  | extracted leaves |
-| droop in 5 us at 125 C (`droop`) | 10 mV | 1.12 | 0.33 | 5.41 | 0.59 | 2.37 | extracted leaves |
-| crosstalk on a held node (`xtalk`) | 2 mV | 0.027 | 0.022 | 0.077 | 0.006 | 0.023 | extracted leaves |
-| read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.8 | 10.3 | 19.2 | 8.2 | extracted leaves |
+| range 1 deviation from line (`linearity`) | 0.25 ns | 0.001 | 0.011 | 0.001 | 0.004 | 0.001 | extracted leaves |
+| range 2 deviation from line (`linearity`) | 0.35 ns | 0.003 | 0.002 | 0.015 | 0.005 | 0.002 | extracted leaves |
+| gain spread, 10 mismatch samples (`spread`) | 1 % | 0.29 to 0.42 |  |  |  |  | extracted leaves |
+| droop in 5 us at 125 C (`droop`) | 10 mV | 2.00 | 0.35 | 6.78 | 1.10 | 3.19 | extracted leaves |
+| crosstalk on a held node (`xtalk`) | 2 mV | 0.027 | 0.023 | 0.077 | 0.006 | 0.023 | extracted leaves |
+| read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.8 | 10.2 | 19.2 | 8.1 | extracted leaves |
 | power, range 1, every 50 ns (`power`) | 0.7 mW | 0.556 |  |  |  |  | extracted leaves |
 | timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.060 | 0.057 | 0.062 | 0.068 | 0.053 | extracted leaves |
-| model slope against the transistors (`model`) | 1 % | 0.06 | 0.08 | 0.05 | 0.16 | 0.03 | model and extracted leaves |
+| model slope against the transistors (`model`) | 1 % | 0.04 | 0.03 | 0.04 | 0.07 | 0.03 | model and extracted leaves |
 | sequencer bench failures (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | unknown outputs after reset (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
 | route violations (`flow`) | 0 | 0 |  |  |  |  | routed sequencer |
 | setup slack, worse of slow and fast (`flow`) | 0 ns min | 0.354 |  |  |  |  | routed sequencer |
 | hold slack, worse of slow and fast (`flow`) | 0 ns min | 0.073 |  |  |  |  | routed sequencer |
 | *the project's own rows* | | | | | | | |
-| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.025 to 0.061 |  |  |  |  | extracted leaves |
-| channel residual from its range line, trim codes loaded (`whole`) | 0.05 ns | 0.009 | 0.015 | 0.031 | 0.010 | 0.007 | extracted leaves |
+| range 1 deviation from line, continuous writing, each process at 125 C and 1.08 V (`continuous`) | 0.25 ns | 0.041 | 0.106 | 0.015 | 0.030 | 0.051 | extracted leaves |
+| range 2 deviation from line, continuous writing, each process at 125 C and 1.08 V (`continuous`) | 0.35 ns | 0.079 | 0.195 | 0.046 | 0.057 | 0.101 | extracted leaves |
+| spread at 5 ns after the trim search, 5 mismatch samples (`trimsearch`) | 1 LSB | 0.51 to 0.81 |  |  |  |  | extracted leaves |
+| read order, 10 mismatch samples (`spread`) | 0.1 mV | 0.022 to 0.051 |  |  |  |  | extracted leaves |
+| channel residual from its range line, trim codes loaded (`whole`) | 0.05 ns | 0.009 | 0.016 | 0.033 | 0.010 | 0.007 | extracted leaves |
 | OUT movement before a reset strobe (`whole`) | 0.05 mV | 0.0001 | 0.0001 | 0.0011 | 0.0016 | 0.0000 | extracted leaves |
-| first write after a range change (`rangestep`) | 0.1 mV | 0.004 | 0.011 | 0.005 | 0.051 | 0.000 | extracted leaves |
+| first write after a range change (`rangestep`) | 0.1 mV | 0.004 | 0.013 | 0.004 | 0.022 | 0.000 | extracted leaves |
 | lv device voltage less VDD (`whole`) | 0.15 V | 0.121 | 0.146 | 0.111 | 0.102 | 0.141 | extracted leaves |
-| switch gates both high at a change, shortest (`overlap`) | 50 ps min | 147 | 230 | 112 | 184 | 126 | extracted leaves |
-| switch gates both high at a change, longest (`overlap`) | 300 ps | 171 | 260 | 134 | 210 | 143 | extracted leaves |
+| switch gates both high at a change, shortest (`overlap`) | 50 ps min | 150 | 232 | 110 | 182 | 123 | extracted leaves |
+| switch gates both high at a change, longest (`overlap`) | 300 ps | 173 | 262 | 133 | 210 | 143 | extracted leaves |
 | slowest switch-gate edge (`overlap`) | 150 ps | 79 | 111 | 62 | 108 | 58 | extracted leaves |
 | one trim code at the hold node (`trim`), open | 0.37 to 0.45 mV | 0.410 | 0.367 | 0.454 | 0.372 | 0.448 | extracted leaves |
 | full trim code at the hold node (`trim`) | 11 mV min | 12.72 | 11.37 | 14.09 | 11.54 | 13.89 | extracted leaves |
 | trim DNL from the bit weights (`trim`) | 0.5 LSB | 0.15 | 0.14 | 0.16 | 0.16 | 0.14 | extracted leaves |
-| held node while another channel steps the full code (`trim`) | 0.05 mV | 0.0006 | 0.0006 | 0.0005 | 0.0006 | 0.0006 | extracted leaves |
-| spread at 5 ns after the trim search, 5 mismatch samples (`trimsearch`) | 1 LSB | 0.58 to 0.79 |  |  |  |  | extracted leaves |
+| held node while another channel steps the full code (`trim`) | 0.05 mV | 0.0007 | 0.0007 | 0.0007 | 0.0007 | 0.0007 | extracted leaves |
 
 Every row simulates all six leaves from their extracted layouts (capacitance only), the eight trim
 banks included. Only the top level joining them is still the hand-written netlist with estimated
 wire loads between blocks, and the benches' kit buffers are simulated from their SPICE netlist, so
 signoff labels the rows "met on the schematic". With the top level undrawn, a neighbour's plates
 reach a held node only through the supplies, so the trim crosstalk row is in microvolts until the
-macro's wiring is extracted. The mismatch samples of `spread` are drawn again since the trim banks
-added devices to the netlist, so its ten samples are not the ones of earlier runs. Droop runs at 125 C at every process corner, and the power, spread and read-order
-rows run at tt as the specification names. The range 1 row also meets its 0.1 ns stretch limit at
-every corner. The rows below the specification's are the project's own: the channel residual, reset
+macro's wiring is extracted. The mismatch samples of `spread` and `trimsearch` follow the netlist's
+devices, so the shorter precharge pair of commit 0353368 drew new ones (gain spread 0.22 to 0.53 %
+in the run of 62a0950). Droop runs at 125 C at every process corner, and the power, spread and
+read-order rows run at tt as the specification names. The range 1 row also meets its 0.1 ns stretch
+limit at every corner. The rows below the specification's are the project's own. The two continuous
+rows hold the specification's linearity limits in the sequencer's normal running state, each
+channel written one slot after its previous result, mostly over range, was given up, with each
+process at 125 C and 1.08 V, where the precharge is weakest; at ss one slot leaves 2.15 mV of an
+over-range result on the node (`doc/failures/continuous_precharge.rst`). The channel residual, reset
 settling, range change and device-voltage rows hold the read path and the sequencer's mode changes,
 the three switch rows hold the flip-flop's overlap and edges at the switch gates, and the trim rows
 hold the DAC and its search. The planted faults of the configurations are each caught by their rows
@@ -96,7 +104,9 @@ plate gates stay within 0.063 V of the rails (stack-node loads, `doc/failures/tr
 
 VDD must be a quiet analog supply. The hold nodes are precharged to VDD and the read bus is reset
 to VDD microseconds later, so a change of VDD between a write and its read goes straight into the
-reading: 0.95 to 0.98 mV per mV, or 0.065 to 0.082 ns per mV in range 1 and 0.114 to 0.144 ns per mV in range 2 over the five corners (the `supply` bench, run by `signoff sim` on commit 57ddd2d) (`doc/supply.rst`).
+reading: 0.95 to 0.98 mV per mV, or 0.065 to 0.082 ns per mV in range 1 and 0.114 to 0.144 ns per
+mV in range 2 over the five corners (the `supply` bench, run by `signoff sim` on commit 57ddd2d)
+(`doc/supply.rst`).
 
 No stability or start-up row applies. The design has no feedback amplifier, and every bias comes
 from the external IREF through mirrors, so no block is self-biased.
@@ -130,21 +140,21 @@ from the external IREF through mirrors, so no block is self-biased.
 ```
 
 The core runs on VDD (1.08 to 1.32 V) with sg13_lv devices. The follower and its bias run on VDDR
-(3.0 to 3.6 V) with sg13_hv devices. The current source is built from 2 uA units, 14 of them
-(28 uA) in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.04 and 7.46 mV/ns at OUT (`whole`,
-every leaf extracted, the clean-clone run above), 7 % under the design's 14.0 and 8.0 mV/ns at
-the hold node times a read gain of 0.98, because the drawn hold wiring adds about 0.13 pF to each
-2.0 pF node. The hold capacitors are 1.94 pF of cap_cmim, 52 fF less than before the trim banks,
-which put exactly that on each node, so the node and the slopes are where they were. The kit's capacitor corners move both slopes by about 10 %. Above about 0.3 V of
-discharge, which only a window without STOP reaches, the measure switch leaves saturation at the
-hot corners, and the model's compression figure (`doc/model_records.rst`) gives the current it
-loses there.
+(3.0 to 3.6 V) with sg13_hv devices. The current source is built from 2 uA units, 14 of them (28 uA)
+in range 1 and 8 (16 uA) in range 2. At tt the two ranges read 13.04 and 7.46 mV/ns at OUT (`whole`,
+every leaf extracted, the clean-clone run above), 7 % under the design's 14.0 and 8.0 mV/ns at the
+hold node times a read gain of 0.98, because the drawn hold wiring adds about 0.13 pF to each 2.0 pF
+node. The hold capacitors are 1.94 pF of cap_cmim, 52 fF less than before the trim banks, which put
+exactly that on each node, so the node and the slopes are where they were. The kit's capacitor
+corners move both slopes by about 10 %. Above about 0.3 V of discharge, which only a window without
+STOP reaches, the measure switch leaves saturation at the hot corners, and the model's compression
+figure (`doc/model_records.rst`) gives the current it loses there.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
 The reset level is sampled while RRST still holds the read bus, 45 ns into each read slot, and the
-line through each range's readings crosses zero interval at -5.90 mV in range 1 and -5.97 mV in
-range 2 at tt, and -3.89 to -7.93 mV over the five corners (the intercept, from `whole`, with each
+line through each range's readings crosses zero interval at -4.36 mV in range 1 and -4.42 mV in
+range 2 at tt, and -2.80 to -5.90 mV over the five corners (the intercept, from `whole`, with each
 channel's trim offset taken off).
 
 Each channel's pedestal trim DAC (`trimdac`, `xschem/trimdac.sch`) is a binary bank of 1, 2, 4, 8
@@ -158,7 +168,7 @@ node by 0.410 mV at tt (0.367 to 0.454 mV over the corners, following VDD), the 
 the eight codes, loaded through a serial port, and moves a channel's code only while it precharges,
 so a held result never moves (`doc/sequencer.rst`). A trim search under five mismatch samples at tt
 (`trimsearch`) reads every channel at 5 ns, sets the codes and reads again: the spread falls from
-0.67 to 1.12 mV (1.6 to 2.8 codes) to 0.24 to 0.32 mV (0.58 to 0.79 codes). How a back-end computes
+0.73 to 1.06 mV (1.8 to 2.6 codes) to 0.21 to 0.33 mV (0.51 to 0.81 codes). How a back-end computes
 its codes is in `doc/model.rst`.
 
 ![Trim DAC at tt](doc/trim_tt.png)
@@ -174,14 +184,18 @@ VDD. The `whole` bench runs the sequencer in Icarus through ngspice's d_cosim, w
 START, STOP and the trim port from the bench. It loads distinct codes into the eight channels
 before it writes and a second set while range 2 writes, and takes each channel's code off its
 reading with one step fitted to all sixteen readings, so the function and residual rows cover the
-trimmed chain and the logic at every corner. The other benches drive the control lines from
-`ringstore/schedule.py`, in the sequencer's slots and order but not on all of its edges: CLR is a
-2 ns pulse where the RTL holds it high until shortly before the next START, and WSEL rises and PRE
-falls a few nanoseconds away from the RTL's times. No bench yet writes one slot after a given-up
-over-range result, the normal case of continuous writing. Both are later work. Its own bench
-(`seq`) replays random and directed sequences through an event model of the core built on the
-numpy model, and an Icarus test checks that no output is unknown after reset. The kit's stock
-OpenROAD flow places and routes it on sg13g2_stdcell at 5 ns (`flow/`, `make flow`).
+trimmed chain and the logic at every corner. The `continuous` bench takes its control lines from
+the RTL too, without the co-simulation: `ringstore/schedule.py` runs the sequencer in Icarus on the
+bench's inputs and turns each change in its log into a PWL edge 0.4 ns after its clock edge. It
+runs the sequencer as on a wire that rarely sees a hit, so each channel is written one slot after
+its previous result, mostly over range, was given up, and seven results are read back. The other
+benches drive the control lines from `ringstore/schedule.py` in the sequencer's slots and order but
+not on all of its edges: CLR is a 2 ns pulse where the RTL holds it high until shortly before the
+next START, and WSEL rises and PRE falls a few nanoseconds away from the RTL's times, which is later
+work. The sequencer's own bench (`seq`) replays random and directed sequences through an event
+model of the core built on the numpy model, and an Icarus test checks that no output is unknown
+after reset. The kit's stock OpenROAD flow places and routes it on sg13g2_stdcell at 5 ns (`flow/`,
+`make flow`).
 
 ![OUT over the whole bench at tt](doc/whole_out_tt.png)
 
@@ -210,13 +224,13 @@ which none of these is, so "DRC clean" here means clean in everything else.
 | block | area (um2) | extracted wiring (fF) | rows at tt, ss_cold, ff_hot | fault |
 |---|---|---|---|---|
 | `isrc` | 2,393 | 171 | `range_change` 0.011, 0.010, 0.003 mV; `range_ratio` 1.748, 1.748, 1.746 | `range_polarity.patch`, caught by `range_ratio` |
-| `steer` | 244 | 21 | `hold_crosstalk` 0.031, 0.025, 0.081 mV |  |
-| `rsff` | 718 | 67 | `switch_overlap_min` 162, 253, 123 ps |  |
-| `holdarray` | 73,576 | 3789 | `hold_crosstalk` 0.001, 0.000, 0.110 mV | `mirrored_column.patch`, caught by LVS |
-| `readout` | 748 | 80 | `read_settling` 13.4, 15.3, 9.7 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
-| `trimdac` | 2,755 | 354 | `trim_dnl` 0.148, 0.140, 0.157 LSB |  |
+| `steer` | 244 | 21 | `hold_crosstalk` 0.031, 0.026, 0.078 mV |  |
+| `rsff` | 718 | 67 | `switch_overlap_min` 166, 253, 124 ps |  |
+| `holdarray` | 73,576 | 3788 | `hold_crosstalk` 0.001, 0.000, 0.111 mV | `mirrored_column.patch`, caught by LVS |
+| `readout` | 748 | 80 | `read_settling` 13.4, 15.3, 9.6 ns; `read_select` 0, 0, 0 | `crossed_rsel.patch`, caught by `read_select` |
+| `trimdac` | 2,755 | 354 | `trim_dnl` 0.148, 0.141, 0.158 LSB |  |
 
-The areas, wiring and rows are from the clean-clone run of commit 62a0950 above.
+The areas, wiring and rows are from the clean-clone run of commit 8dd763e above.
 
 The six leaves add up to 80,434 um2 with one trim DAC, and 99,719 um2 with the eight the IP needs,
 not counting the wiring between them. `holdarray` grew by 9.6 um of height for the eight shielded
