@@ -240,8 +240,9 @@ In continuous writing the memory holds the seven latest results and the one in p
 channel is precharged for the whole slot before its write. On a wire most windows end over range,
 so most channels are written one slot after a given-up result of about 0.3 V. One slot restores
 the node to within 2.15 mV of VDD with slow devices at 125 C and 1.08 V, the worst case, and within
-0.26 to 0.99 mV elsewhere at 125 C and 1.08 V; the two continuous-writing rows below hold the
-linearity limits in that running state. A read request (or RUN low) stops writing
+0.26 to 0.99 mV elsewhere at 125 C and 1.08 V (``continuous`` bench, extracted, the clean-clone
+run of commit 8dd763e); the two continuous-writing rows below hold the linearity limits in that
+running state. A read request (or RUN low) stops writing
 at the next edge -1. REN then rises onto a bus that RRST holds at VDD, and 20 periods later the reads
 begin, oldest result first, one read slot of 22 periods (110 ns) each:
 

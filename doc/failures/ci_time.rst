@@ -95,8 +95,8 @@ two kinds of time-out had different causes, both seen in a clean-clone run of d0
   running, so the whole deck takes about 19 minutes alone and 34 with the cores shared.
 
 The hold deck now converges at every corner. ``patience`` is gone: ``whole``, ``linearity`` and
-``continuous`` have time-outs of their own (90, 60 and 45 minutes), and every other run keeps
-signoff's 30, so a stuck run fails in 30 minutes. signoff queues the runs in the order of the rows,
+``continuous`` have time-outs of their own (90, 60 and 45 minutes), ``flow`` keeps its 20, and
+every other run keeps signoff's 30, so a stuck run fails within 30 minutes. signoff queues the runs in the order of the rows,
 so the ``continuous`` and ``trim_residual`` rows now come first among the project's rows: their
 runs, the longest after ``whole`` and ``linearity`` at 15 to 17 minutes and about 11 minutes a
 sample, start before the short ones, which fill the cores at the end. In the run of d0b8c24 they

@@ -37,7 +37,7 @@ samples; eight runs sharing the eight cores each take about twice as long as one
 the figures did not move), and `whole` at ngspice's usual tolerance, not kept because it cut 4 mV
 off the largest lv device voltage. A run stuck in an operating point held an earlier CI past its two
 hours (`doc/failures/model_hold_op.rst`); every run but `whole`, `linearity` and `continuous` now
-ends at 30 minutes. Halving CI's CPU without giving up a row, by driving the benches on the RTL's
+ends within 30 minutes. Halving CI's CPU without giving up a row, by driving the benches on the RTL's
 timing with fewer edges, is the next steps' work.
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot_low | sf_cold_high | source |
