@@ -55,10 +55,10 @@ Block diagram
                                                  --> TRIM_OUT
 
 The analog core (``isrc``, ``steer``, ``rsff``, ``holdarray``, ``readout`` and eight ``trimdac``) is
-delivered with the
-sequencer (``rtl/sequencer.sv``), which is synthesised on sg13g2_stdcell and placed beside it. The
-chip around the IP supplies the 200 MHz clock, the BX strobe, START, STOP and the reference current,
-and samples OUT with its own ADC at the sequencer's strobes.
+delivered with the sequencer (``rtl/sequencer.sv``), which is synthesised on sg13g2_stdcell and
+placed beside it, and runs from the chip's digital supply, not from VDD. The chip around the IP
+supplies the 200 MHz clock, the BX strobe, START, STOP and the reference current, and samples OUT
+with its own ADC at the sequencer's strobes.
 
 Pins
 ----
@@ -73,7 +73,7 @@ Analog core:
      - function
    * - VDD, VSS
      - supply
-     - core supply (1.08 to 1.32 V) and ground
+     - analog core supply (1.08 to 1.32 V) and ground
    * - VDDR
      - supply
      - read-buffer supply (3.0 to 3.6 V)
@@ -468,7 +468,8 @@ below; the continuous-writing rows run each corner's devices and passives at 125
      - 0.022
      - 0.000
      - extracted, ``rangestep``
-   * - power from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (mW)
+   * - power of the analog core from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (the
+       sequencer, on its own supply, not counted) (mW)
      - 0.7
      - 0.556
      -

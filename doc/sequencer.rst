@@ -5,8 +5,9 @@ The sequencer (``rtl/sequencer.sv``) drives every control line of the converter 
 clock locked to the bunch crossing. A slot of ten clock periods writes one channel, and the channels
 are written in round-robin order. On request, writing stops and a readout reads the finished
 results from oldest to newest. The sequencer also holds each channel's pedestal trim code. It is
-synthesisable SystemVerilog for sg13g2_stdcell on the core supply. Every control line changes on a
-rising clock edge, except CLR, which comes from a falling-edge flip-flop.
+synthesisable SystemVerilog for sg13g2_stdcell, on the chip's digital supply, apart from VDD, which
+must stay a quiet analog supply. Every control line changes on a rising clock edge, except CLR,
+which comes from a falling-edge flip-flop.
 
 Ports
 -----

@@ -49,7 +49,7 @@ timing with fewer edges, is the next steps' work.
 | droop in 5 us at 125 C (`droop`) | 10 mV | 2.00 | 0.35 | 6.78 | 1.10 | 3.19 | extracted leaves |
 | crosstalk on a held node (`xtalk`) | 2 mV | 0.027 | 0.023 | 0.077 | 0.006 | 0.023 | extracted leaves |
 | read settling to 1 mV (`settle`) | 50 ns | 12.8 | 14.8 | 10.2 | 19.2 | 8.1 | extracted leaves |
-| power, range 1, every 50 ns (`power`) | 0.7 mW | 0.556 |  |  |  |  | extracted leaves |
+| power of the analog core from VDD and VDDR, range 1, a measurement every 50 ns, buffer on (the sequencer, on its own supply, not counted) (`power`) | 0.7 mW | 0.556 |  |  |  |  | extracted leaves |
 | timing noise, .noise estimate (`noise`) | 0.1 ns, stretch | 0.060 | 0.057 | 0.062 | 0.068 | 0.053 | extracted leaves |
 | model slope against the transistors (`model`) | 1 % | 0.04 | 0.03 | 0.04 | 0.07 | 0.03 | model and extracted leaves |
 | sequencer bench failures (`seq`) | 0 | 0 |  |  |  |  | RTL in Icarus |
