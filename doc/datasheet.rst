@@ -679,4 +679,7 @@ flow-picture`` from the sequencer's routed GDS, which ``make flow`` writes to ``
 The sequencer, with its trim registers, meets timing at 200 MHz with a 5 % derate: 0.354 ns of
 setup slack at the slow corner (1.08 V, 125 C) and 0.073 ns of hold slack at the fast corner
 (1.32 V, -40 C), routed with no violation (``flow`` bench, the clean-clone run of commit
-8dd763e).
+8dd763e). On the chip's digital supply it draws 5.2 mW at the slow corner and 7.9 mW at the fast
+corner, a third of it in the clock tree: the stock flow's power report of the routed sequencer at
+OpenSTA's default switching activity, an estimate and not a simulation (``6_finish.rpt`` of the
+``flow`` bench, the clean-clone run of commit a6cbefc).

@@ -12,8 +12,9 @@ bench once it ran at every corner. G1 to G12 and T6 come from a review of the fi
 specification and of the trim DAC and macro plan, and H1 to H7 were found while repairing them and
 drawing ``rsff`` and ``readout``. T1 to T5 come from the same review of the trim plan and T7 to T9
 from a second reading of it against the sequencer, and J1 and J2 were found while building the
-trim DAC. K1 comes from the review of the drawn leaves. The table keeps each finding, the fix that
-went into the plan or the design, and the bench or run that covers it now.
+trim DAC. K1 comes from the review of the drawn leaves, and L1 from a reading of the documents
+against the power row. The table keeps each finding, the fix that went into the plan or the design,
+and the bench or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -479,3 +480,13 @@ went into the plan or the design, and the bench or run that covers it now.
      - serious
      - PRE pair 4u/0.4u (``doc/failures/continuous_precharge.rst``).
      - ``continuous`` rows: at most 0.195 ns (CI, 8dd763e).
+   * - L1
+     - The documents put the sequencer "on the core supply" and called VDD the core supply. On VDD
+       its ungated clock (278 flip-flops at 200 MHz) alone would pass the 0.7 mW power row and
+       switch on the supply that the readings follow at 0.93 to 0.99 mV per mV (``doc/supply.rst``).
+     - serious
+     - The sequencer runs from the chip's digital supply, not from VDD (``doc/sequencer.rst``,
+       ``doc/datasheet.rst``); the power row names the analog core's VDD and VDDR alone.
+     - ``power`` bench, whose input drivers have their own supply: 0.556 mW at tt, extracted (CI,
+       8dd763e and a6cbefc). The flow's power report puts the sequencer at 5.2 to 7.9 mW on its
+       own supply (CI, a6cbefc).
